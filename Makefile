@@ -1,0 +1,41 @@
+# =============================================================================
+# Makefile    ALYRA netlists, benches and tests
+# =============================================================================
+
+SHELL      := /bin/bash
+PYTHON     ?= python3
+XSCHEM     ?= xschem
+BUILD      := build
+CONFIG     := signoff/alyra.toml
+
+LEAVES     := $(basename $(notdir $(wildcard xschem/alyra_*.sch)))
+NETLISTS   := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
+.PHONY: all netlists pattern test sweep clean
+
+# -----------------------------------------------------------------------------
+# Main job
+# -----------------------------------------------------------------------------
+
+all: netlists pattern
+
+pattern: netlists
+	signoff sim $(CONFIG) pattern --corner tt
+
+# -----------------------------------------------------------------------------
+# Leaf netlists
+# -----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/alyra_nmos.sym xschem/alyra_pmos.sym xschem/xschemrc
+	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(abspath $(@D)) $< >/dev/null
+	@grep -q '^\*\*\.subckt $*' $@ || { echo "$@: no subcircuit written"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$@: missing symbols"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf $(BUILD)

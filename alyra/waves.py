@@ -1,0 +1,120 @@
+# =============================================================================
+# waves.py    ngspice wrdata reader and waveform measures
+# =============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveError(ValueError):
+    """A waveform file or signal that can't be measured."""
+
+
+# -----------------------------------------------------------------------------
+# Reading
+# -----------------------------------------------------------------------------
+
+def read_wrdata(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns (time, {name: values}), names in lower case without v( ).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no such waveform file")
+    lines = path.read_text(errors="replace").split("\n")
+    header = lines[0].split() if lines else []
+    if len(header) < 2 or header[0].lower() != "time":
+        raise WaveError(f"{path}: no 'time' header line (wr_vecnames unset?)")
+    names = [_plain(name) for name in header[1:]]
+    if len(set(names)) != len(names):
+        raise WaveError(f"{path}: repeated signal names")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != len(header):
+            raise WaveError(f"{path}:{number}: {len(words)} columns, expected {len(header)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise WaveError(f"{path}:{number}: unreadable number in {line.strip()[:60]!r}") from None
+    if len(rows) < 2:
+        raise WaveError(f"{path}: fewer than two time points")
+
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise WaveError(f"{path}: a value is not finite")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise WaveError(f"{path}: time runs backwards")
+    return time, {name: table[:, column + 1] for column, name in enumerate(names)}
+
+
+def _plain(name):
+    name = name.lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
+def signal(waves, name):
+    """One signal of a read_wrdata table; a missing one raises."""
+    try:
+        return waves[name.lower()]
+    except KeyError:
+        raise WaveError(f"signal {name} is not in the waveform file") from None
+
+
+# -----------------------------------------------------------------------------
+# Measures
+# -----------------------------------------------------------------------------
+
+def value_at(time, values, when):
+    """Linear interpolation of values at the time when, inside the run."""
+    if not time[0] <= when <= time[-1]:
+        raise WaveError(f"sample time {when:.4g} s is outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return float(np.interp(when, time, values))
+
+
+def crossings(time, values, level, edge):
+    """Times at which values cross level, rising ('rise') or falling ('fall')."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge is rise or fall, not {edge!r}")
+    above = values > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def first_crossing(time, values, level, edge, start, stop=math.inf):
+    """The first crossing in [start, stop), or None."""
+    found = crossings(time, values, level, edge)
+    found = found[(found >= start) & (found < stop)]
+    return float(found[0]) if len(found) else None
+
+
+def peak(time, values, start, stop):
+    """The highest value in [start, stop], end points interpolated."""
+    if stop <= start:
+        raise WaveError(f"empty window {start:.4g} to {stop:.4g} s")
+    inside = values[(time > start) & (time < stop)]
+    ends = [value_at(time, values, start), value_at(time, values, stop)]
+    return float(max(np.max(inside, initial=-math.inf), *ends))
+
+
+def logic_level(voltage, vdd):
+    """1, 0, or None for a voltage between 30% and 70% of vdd."""
+    if voltage >= 0.7 * vdd:
+        return 1
+    if voltage <= 0.3 * vdd:
+        return 0
+    return None
