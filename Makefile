@@ -14,7 +14,7 @@ NETLISTS   := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all netlists pattern test sweep clean
+.PHONY: all netlists pattern stimulus test sweep clean
 
 # -----------------------------------------------------------------------------
 # Main job
@@ -39,3 +39,19 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/alyra_nmos.sym xschem/alyra_pmos.sy
 
 clean:
 	rm -rf $(BUILD)
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+
+stimulus:
+	$(PYTHON) scripts/stimulus.py
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: netlists
+	$(PYTHON) -m pytest -q
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status

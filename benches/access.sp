@@ -1,5 +1,5 @@
 * access.sp    datapath clock to latched data
-.include $ROOT/benches/lib/bench_supply.sp
+.include $ROOT/benches/lib/macro_options.sp
 .include $ROOT/benches/lib/macro_harness.sp
 .include $ROOT/benches/stimulus/access_stimulus.sp
 .include $ROOT/spice/alyra.spice

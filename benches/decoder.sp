@@ -1,5 +1,5 @@
 * decoder.sp    unselected word lines over address steps
-.include $ROOT/benches/lib/bench_supply.sp
+.include $ROOT/benches/lib/macro_options.sp
 .include $ROOT/benches/lib/macro_harness.sp
 .include $ROOT/benches/stimulus/decoder_stimulus.sp
 .include $ROOT/spice/alyra.spice

@@ -1,5 +1,5 @@
 * order.sp    control order, output changes, bitline droop
-.include $ROOT/benches/lib/bench_supply.sp
+.include $ROOT/benches/lib/macro_options.sp
 .include $ROOT/benches/lib/macro_harness.sp
 .include $ROOT/benches/stimulus/order_stimulus.sp
 .include $ROOT/spice/alyra.spice

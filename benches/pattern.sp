@@ -1,5 +1,5 @@
 * pattern.sp    whole-array checkerboard and inverse on both ports
-.include $ROOT/benches/lib/bench_supply.sp
+.include $ROOT/benches/lib/macro_options.sp
 .include $ROOT/benches/lib/macro_harness.sp
 .include $ROOT/benches/stimulus/pattern_stimulus.sp
 .include $ROOT/spice/alyra.spice

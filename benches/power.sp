@@ -1,5 +1,5 @@
 * power.sp    supply power at 100 MHz, both ports busy
-.include $ROOT/benches/lib/bench_supply.sp
+.include $ROOT/benches/lib/macro_options.sp
 .include $ROOT/benches/lib/macro_harness.sp
 .include $ROOT/benches/stimulus/power_stimulus.sp
 .include $ROOT/spice/alyra.spice

@@ -56,7 +56,7 @@ C {lab_pin.sym} 180 -190 0 0 {name=l13 lab=pull_bl}
 C {lab_pin.sym} 140 -160 0 0 {name=l14 lab=din_b}
 C {lab_pin.sym} 180 -130 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 180 -160 0 0 {name=l16 lab=vss}
-T {stack of 0.4 um equivalent, four times the access gate, so bl reaches 0.1 V in the window} 220 -280 0 0 0.2 0.2 {}
+T {series pair of 0.4 um equivalent, well above the 0.15 um access gate, pulls 40 fF to 0.1 V in 0.35 ns} 220 -280 0 0 0.2 0.2 {}
 T {blb pull-down, writes a 1} 460 -340 0 0 0.3 0.3 {}
 C {alyra_nmos.sym} 520 -260 0 0 {name=M5
 w=0.8u

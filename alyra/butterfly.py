@@ -1,0 +1,102 @@
+# =============================================================================
+# butterfly.py    static noise margin of a cell butterfly
+# =============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CURVE_FILES = ("butterfly_q.txt", "butterfly_qb.txt")
+Q, QB = "v(xdut.q)", "v(xdut.qb)"
+GRID_POINTS = 4001
+ROOT2 = np.sqrt(2.0)
+
+
+# -----------------------------------------------------------------------------
+# Reading
+# -----------------------------------------------------------------------------
+
+def read_curve(path):
+    """q and qb from a wrdata file written with wr_singlescale and wr_vecnames."""
+    lines = Path(path).read_text().split("\n")
+    names = lines[0].split()
+    if Q not in names or QB not in names:
+        raise ValueError(f"{path}: no columns {Q} and {QB} in its header")
+
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if len(rows) < 10 or any(len(row) != len(names) for row in rows):
+        raise ValueError(f"{path}: {len(rows)} rows, or rows of the wrong length")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: values that are not finite")
+    return table[:, names.index(Q)], table[:, names.index(QB)]
+
+
+# -----------------------------------------------------------------------------
+# Lobes
+# -----------------------------------------------------------------------------
+
+def _rotated(q, qb):
+    """The curve in the frame turned by 45 degrees, sorted by v, as u(v)."""
+    u = (q + qb) / ROOT2
+    v = (qb - q) / ROOT2
+    order = np.argsort(v)
+    if np.any(np.diff(v[order]) <= 0):
+        raise ValueError("a transfer curve that is not monotonic")
+    return v[order], u[order]
+
+
+def lobes(forced_q, forced_qb):
+    """Side of the largest square in each lobe, in volts: (q low lobe, q high lobe).
+
+    forced_q holds (q, qb) with q swept, forced_qb the same with qb swept. A
+    lobe that has closed gives the gap between the curves as a negative side.
+    """
+    v_a, u_a = _rotated(*forced_q)
+    v_b, u_b = _rotated(*forced_qb)
+    low, high = max(v_a[0], v_b[0]), min(v_a[-1], v_b[-1])
+    if high <= low:
+        raise ValueError("the two curves share no range")
+
+    # diagonal of the square along (1, 1) at each v
+    v = np.linspace(low, high, GRID_POINTS)
+    gap = np.interp(v, v_a, u_a) - np.interp(v, v_b, u_b)
+
+    # The lobes meet at the metastable crossing, taken as the crossing nearest
+    # the line q = qb. Past each stable point the gap changes sign again, so
+    # each lobe is only searched on its own side of that crossing.
+    change = np.nonzero((gap[:-1] == 0) | (gap[:-1] * gap[1:] < 0))[0]
+    crossings = v[change] - gap[change] * (v[change + 1] - v[change]) / np.where(
+        gap[change + 1] == gap[change], 1.0, gap[change + 1] - gap[change])
+    middle = crossings[np.argmin(np.abs(crossings))] if len(crossings) else 0.0
+
+    q_low = np.max(gap[v >= middle]) / ROOT2
+    q_high = np.max(-gap[v <= middle]) / ROOT2
+    return q_low, q_high
+
+
+def noise_margin(folder):
+    """Smaller lobe of the butterfly in a run folder, in volts, and both lobes."""
+    forced_q = read_curve(Path(folder, CURVE_FILES[0]))
+    forced_qb = read_curve(Path(folder, CURVE_FILES[1]))
+    both = lobes(forced_q, forced_qb)
+    return min(both), both
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("usage: python3 -m alyra.butterfly FOLDER")
+    snm, (q_low, q_high) = noise_margin(folder)
+    print(f"snm_mv = {1e3 * snm:.2f}")
+    print(f"lobe_q0_mv = {1e3 * q_low:.2f}")
+    print(f"lobe_q1_mv = {1e3 * q_high:.2f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,67 @@
+* =============================================================================
+* alyra_control_dp.spice    datapath port registers and replica-timed window
+* =============================================================================
+
+.subckt alyra_control_dp dp_clk dp_addr0 dp_addr1 dp_addr2 dp_addr3 done
++ addr0 addr1 addr2 addr3 enable pre_d_b capture rwl_replica
++ vdd vss
+
+* clock and ties
+xclock       clk         dp_clk                         vdd vss sg13g2_buf_2
+xtie_high    high                                       vdd vss sg13g2_tiehi
+xtie_low     low                                        vdd vss sg13g2_tielo
+
+* address registers
+xaddr0       addr0       addr0_b     clk  dp_addr0    high  vdd vss sg13g2_dfrbp_1
+xaddr1       addr1       addr1_b     clk  dp_addr1    high  vdd vss sg13g2_dfrbp_1
+xaddr2       addr2       addr2_b     clk  dp_addr2    high  vdd vss sg13g2_dfrbp_1
+xaddr3       addr3       addr3_b     clk  dp_addr3    high  vdd vss sg13g2_dfrbp_1
+
+* replica register
+* It toggles every cycle and drives a predecoder like an address bit. The capacitor
+* stands in for the four driver inputs and the wire of a real predecoded line.
+xreplica     replica     replica_b   clk  replica_b   high  vdd vss sg13g2_dfrbp_1
+xreplica_pd  replica     low  unused0  replica_pd  unused2  unused3  vdd vss alyra_predecoder
+creplica_pd  replica_pd  vss  10f
+
+* last finished read
+* The latch follows replica_pd while done is high. Its gate goes through a buffer
+* to keep the load off the replica's sense inverter.
+xbdone       done_latch  done                           vdd vss sg13g2_buf_1
+xlast        last        replica_pd  done_latch         vdd vss sg13g2_dlhq_1
+
+* window and replica word line
+xwindow      window      replica_pd  last               vdd vss sg13g2_xor2_1
+xbenable     enable      window                         vdd vss sg13g2_buf_4
+xdriver      high  high  enable  rwl_replica            vdd vss alyra_wordline_driver
+
+* far end of a real rwl
+* Twelve wire segments and eleven read-stack gates, the replica's own stack being
+* the twelfth.
+crwl_replica rwl_replica vss 7.8f
+xstack0      vss rwl_replica vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xstack1      vss rwl_replica vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xstack2      vss rwl_replica vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xstack3      vss rwl_replica vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xstack4      vss rwl_replica vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xstack5      vss rwl_replica vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xstack6      vss rwl_replica vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xstack7      vss rwl_replica vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xstack8      vss rwl_replica vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xstack9      vss rwl_replica vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xstack10     vss rwl_replica vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* window taps
+xdelay0      window_late window                         vdd vss sg13g2_dlygate4sd3_1
+xdelay1      window_tap  window_late                    vdd vss sg13g2_dlygate4sd3_1
+
+* capture
+* It is held until the first tap so that it stays at least 0.3 ns wide at ff.
+xcapture     capture_b   window  window_late  done      vdd vss sg13g2_o21ai_1
+xbcapture    capture     capture_b                      vdd vss sg13g2_inv_4
+
+* precharge off from the clock edge until the rwl is down
+xpending     pending     replica  last                  vdd vss sg13g2_xor2_1
+xprecharge   pre_d_b_int pending  window_tap            vdd vss sg13g2_or2_1
+xbprecharge  pre_d_b     pre_d_b_int                    vdd vss sg13g2_buf_2
+.ends alyra_control_dp
