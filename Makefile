@@ -47,6 +47,9 @@ clean:
 stimulus:
 	$(PYTHON) scripts/stimulus.py
 
+sweep: netlists
+	$(PYTHON) scripts/cell_sweep.py
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: netlists

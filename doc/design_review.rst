@@ -76,11 +76,12 @@ The table lists every finding with its status in this release.
      - listed in signoff/pending as pattern_distinct_words.
    * - 10. A datapath replica that fires too early passes every row.
      - serious
-     - The replica's timing is held against a read stack at -4 sigma in a
-       block bench. Its load is still the estimate, because the column is
-       not drawn yet.
-     - replica block bench; the row on the extracted column is listed in
-       signoff/pending as replica_margin.
+     - The replica stack is six cell-size devices in series, and its rbl must
+       reach the sense trip at least 1.5 times later than a column's rbl with
+       its read stack at -4 sigma. Both loads are still the estimate, because
+       the column is not drawn yet.
+     - replica block bench, project row replica_margin at every corner. The
+       same row on the extracted column load comes with the drawn column.
    * - 11. Input setup and hold times are neither stated nor measured.
      - serious
      - Not fixed yet. Setup and hold of every input are to be stated in the
@@ -92,5 +93,7 @@ The table lists every finding with its status in this release.
        which copies the replica register when done rises, so a window left
        open at power-up fires the replica and closes, and a closed window
        with the replica bitline at 0 V has precharge on.
-     - control_dp block bench, started in both latch states with the replica
-       bitline at 0 V; every macro bench ramps the supply from 0 V.
+     - control_dp block bench, started with the latch in both states and the
+       replica bitline at 0 V, and once with the bitline precharged; all three
+       recover within one cycle at tt, ss and ff. Every macro bench ramps the
+       supply from 0 V.

@@ -28,7 +28,19 @@ ALYRA is a 16-word by 12-bit dual-port register file for IHP SG13G2 at 1.2 V. It
 
 The table below lists every row of the specification with its figure in this release. Figures come from the schematic with estimated wire loads; no block is drawn yet. Each names the bench and corner of the run that made it.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Bench and run |
+|---|---|---|---|
+| Datapath access, ss, 1.08 V, -40 and 105 C | at most 5 ns | 3.30 ns (-40 C), 3.20 ns (105 C) | access, ss, schematic |
+| Processor read margin with rwl open, mean - 3 sigma, 1.08 V, -40 and 105 C | at least 60 mV | 77.6 mV, worst at ff and 105 C | read_margin, 30 samples at every corner, schematic |
+| Write margin, mean - 3 sigma, 1.08 V, -40 C | at least 100 mV | 272.8 mV, worst at ss | write_margin, 30 samples at every corner, schematic |
+| Whole-array pattern with collisions, 100 MHz | 0 bit errors | 0 of 1,236 checked bits at tt, ss, ff, sf and fs | pattern, every corner, schematic |
+| Leakage per bit, ff, 1.32 V, 105 C | at most 5 nA | 3.55 nA | leakage, ff, schematic |
+| Supply power, tt, 1.2 V, 27 C, 100 MHz | at most 0.4 mW | 0.210 mW (2.10 pJ a cycle) | power, tt, schematic |
+| Model access against extracted transistors | within 10% | not built | model bench not built yet |
+| Stretch: pattern at 0.96 V, ss, 0 C | 0 bit errors | 0 | pattern, ss at 0.96 V and 0 C, schematic |
+| Stretch: datapath access | at most 3 ns | 3.30 ns, missed | access, ss, -40 C, schematic |
+
+The self-test controller's rows (bist_bench, bist_reset, bist_route and both slacks) wait for the controller, which is not built yet.
 
 The rows that are not met, and every part of the specification not built yet, are listed in signoff/pending with their reasons. The datasheet (doc/datasheet.md) gives the pins, the timing of each port and the figures of every bench.
 

@@ -1,0 +1,67 @@
+# ALYRA datasheet
+
+ALYRA is a 16-word by 12-bit dual-port register file for IHP SG13G2 at 1.2 V, with a read-write port for the management processor and a read-only port for the lane datapath. Every figure in this datasheet comes from ngspice runs of the schematic with estimated wire loads, through the benches named beside it. No block is drawn yet, so no figure comes from an extracted layout, and the timed model does not exist yet.
+
+## 1. Pins
+
+The macro has the pins below. Inputs are sampled on the rising edge of their port's clock, and each port times itself from that edge, so neither duty cycle nor a stopped clock changes what it does.
+
+| Pin | Direction | Function |
+|---|---|---|
+| proc_clk | input | processor port clock, 100 MHz or slower |
+| proc_en | input | processor access in this cycle |
+| proc_we | input | 1 writes proc_din, 0 reads |
+| proc_addr[3:0] | input | processor row address |
+| proc_din[11:0] | input | write data |
+| proc_dout[11:0] | output | read data, held until the next processor read |
+| dp_clk | input | datapath clock, a read every cycle |
+| dp_addr[3:0] | input | datapath row address |
+| dp_dout[11:0] | output | read data, held for the whole cycle |
+| vdd, vss | supply | 1.08 V to 1.32 V |
+
+Setup and hold times of the inputs are not characterised yet. The benches change every input half a period away from the clock edge.
+
+## 2. Operation
+
+A processor cycle registers the address, enable, write enable and, on writes only, the data. A replica register toggles on every edge and passes a replica predecoder, and the access window opens on its change, so no word line or write driver acts on the previous cycle's inputs. The window is set by a chain of five kit delay cells. A read opens the set-reset latch behind the two bitline sense inverters, and a write pulls bl or blb to ground. Two more delay cells turn precharge back on after the word line has fallen.
+
+A datapath cycle opens its window the same way and closes it when the replica read column trips. The replica bitline carries the load of a real rbl and is pulled down by a stack of six cell-size devices, which is at least twice as slow as a real read stack at -4 sigma. Capture loads the datapath output latches, and the latch is opaque at every other time, so dp_dout changes at most once per cycle.
+
+A datapath read of the row that the processor writes in the same cycle returns an undefined value in the bits that the write changes. Every other bit, the written word and the next read are correct. The processor window holds no state, and the datapath window holds one latch that recovers from either power-up state within one cycle.
+
+## 3. Characteristics
+
+The table below gives each row of the specification and the project's own rows with the worst figure found. A row marked "not built" stands in signoff/pending.
+
+CHARACTERISTICS_TABLE
+
+## 4. Port timing
+
+The table below gives the internal timing of both ports at the typical and slow corners, from the control block benches (benches/blocks/control_proc.sp and control_dp.sp, block loads lumped) and the access bench (whole macro).
+
+| Event | tt, 1.2 V, 27 C | ss, 1.08 V, -40 C |
+|---|---|---|
+| processor window | 1.68 to 1.79 ns | 2.06 to 2.31 ns |
+| processor word line below 10% to precharge on | 0.40 ns | 0.40 ns |
+| processor precharge back on after the edge | 3.18 ns | 4.32 ns |
+| datapath clock to capture | 1.75 ns | 3.00 ns |
+| datapath capture width | 0.81 ns | 1.17 ns |
+| datapath rwl below 10% to precharge on | 0.62 ns | 0.79 ns |
+
+## 5. Bench run times
+
+Each bench was timed once at one corner on one thread of this machine, with other runs sharing its eight cores. Each bench's minutes setting in signoff/alyra.toml is about twice its time here.
+
+| Bench | Corner timed | Runs in CI | Time of one run | minutes |
+|---|---|---|---|---|
+| pattern | tt | 6 (five corners and the 0.96 V stretch) | 22 min (65 cycles) | 45 |
+| access | ss, -40 C | 2 | 6 min (7 cycles) | 15 |
+| power | tt | 1 | 10 min (23 cycles) | 20 |
+| decoder | tt | 3 | 7.5 min (18 cycles) | 15 |
+| order | tt | 3 | 3.5 min (9 cycles) | 10 |
+| read_margin | ff | 300 | 1.8 s | 1 |
+| write_margin | ss | 150 | 1.5 s | 1 |
+| leakage | ff, 105 C | 1 | 1.8 s | 1 |
+| replica | ss | 5 | 1.5 s | 1 |
+
+The macro benches dominate. With the six pattern runs in parallel on eight cores, the whole sign-off run is expected to take 35 to 45 minutes of wall time; the time of the last CI run is in its log.
