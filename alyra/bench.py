@@ -80,7 +80,7 @@ def order(time, waves, cycles):
     }
 
 
-FIGURES = {"pattern": pattern, "access": access, "decoder": decoder, "order": order}
+FIGURES = {"pattern": pattern, "words": pattern, "access": access, "decoder": decoder, "order": order}
 
 
 def main(argv):

@@ -86,6 +86,35 @@ def pattern_cycles():
     return cycles
 
 
+# Column signatures of these words are distinct and each pair of words differs
+# in at least two bits, so crossed rows or columns read wrong.
+DISTINCT_WORDS = (0x3A1, 0xA22, 0xA14, 0xFB6, 0xAE8, 0x022, 0x7EB, 0xE2A,
+                  0xAB8, 0x4D9, 0xFDC, 0x92C, 0x178, 0xF4B, 0xD0C, 0x874)
+
+
+def overwrite_mask(row):
+    """Four bits that the second write of a row changes."""
+    return 0x00F << (4 * (row % 3))
+
+
+def words_cycles():
+    """Sixteen distinct words on both ports, then collisions that leave bits unchanged, 64 cycles.
+
+    The processor and datapath read different rows in the second quarter, so a
+    crossing on one port's decoder shows on its own.
+    """
+    cycles = []
+    for row in range(WORDS):
+        cycles.append(write(row, DISTINCT_WORDS[row], (row - 1) % WORDS))
+    for row in range(WORDS):
+        cycles.append(read(row, WORDS - 1 - row, din=inverse(DISTINCT_WORDS[row])))
+    for row in range(WORDS):
+        cycles.append(write(row, DISTINCT_WORDS[row] ^ overwrite_mask(row), row))
+    for row in range(WORDS):
+        cycles.append(read(row, (row + 5) % WORDS, din=DISTINCT_WORDS[row]))
+    return cycles
+
+
 def access_cycles():
     """Two rows of opposite words, then datapath reads alternating between them."""
     return [
@@ -140,6 +169,7 @@ def order_cycles():
 
 SEQUENCES = {
     "pattern": pattern_cycles,
+    "words": words_cycles,
     "access": access_cycles,
     "power": power_cycles,
     "decoder": decoder_cycles,

@@ -1,10 +1,10 @@
 ALYRA design review
 ===================
 
-The plan was reviewed before design work by reviewers who had only the
-specification and the plan. Each finding below is a failing case that was
-worked through the plan, with the fix that the design carries and the bench
-that covers it. A second reading of the plan added cases 9 to 12.
+The plan was reviewed against the specification before design work. Each
+finding below is a failing case that was worked through the plan, with the
+fix that the design carries and the bench that covers it. A second reading of
+the plan added cases 9 to 12.
 
 1. Findings
 -----------
@@ -70,10 +70,11 @@ The table lists every finding with its status in this release.
        write-margin limit.
    * - 9. The pattern uses two words, so crossed data bits or rows pass.
      - serious
-     - Not fixed yet. A pass with 16 distinct words that tell every row and
-       column apart, and collisions that leave some bits unchanged, is to be
-       added to the pattern bench.
-     - listed in signoff/pending as pattern_distinct_words.
+     - A second pass writes 16 distinct words whose columns all differ, reads
+       them on both ports from different rows, then rewrites four bits of
+       each row while the datapath reads it, so the unchanged bits of every
+       collision are checked.
+     - words bench, project row distinct_words at tt.
    * - 10. A datapath replica that fires too early passes every row.
      - serious
      - The replica stack is six cell-size devices in series, and its rbl must
@@ -95,5 +96,5 @@ The table lists every finding with its status in this release.
        with the replica bitline at 0 V has precharge on.
      - control_dp block bench, started with the latch in both states and the
        replica bitline at 0 V, and once with the bitline precharged; all three
-       recover within one cycle at tt, ss and ff. Every macro bench ramps the
-       supply from 0 V.
+       recover within one cycle at tt, ss and ff (project row dp_power_up).
+       Every macro bench ramps the supply from 0 V.

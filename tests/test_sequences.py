@@ -75,3 +75,22 @@ def test_stimulus_drives_every_pin_once():
     pins += [f"dp_addr{b}" for b in range(4)] + [f"proc_din{b}" for b in range(12)]
     for pin in pins:
         assert text.count(f"v_{pin} src_{pin} ") == 1
+
+
+def test_distinct_words_tell_rows_and_columns_apart():
+    words = seq.DISTINCT_WORDS
+    assert len(set(words)) == 16
+    assert min(bin(a ^ b).count("1") for i, a in enumerate(words) for b in words[i + 1:]) >= 2
+    signatures = [sum(((w >> column) & 1) << row for row, w in enumerate(words)) for column in range(12)]
+    assert len(set(signatures)) == 12
+
+
+def test_words_collisions_check_unchanged_bits():
+    cycles = seq.words_cycles()
+    expected = seq.expected_reads(cycles)
+    collisions = [i for i, c in enumerate(cycles) if c.proc_write and c.proc_addr == c.dp_addr and i >= 32]
+    assert len(collisions) == 16
+    for index in collisions:
+        dp = expected[index][1]
+        assert bin(dp.defined).count("1") == 8
+        assert 0 < dp.word & dp.defined < dp.defined

@@ -186,4 +186,5 @@ cpre_c     pre_d_b_c 0 12f
 .meas tran up_c_pre_d_b_end find v(pre_d_b_c) at=10n
 .meas tran up_c_capture_next max v(capture_c) from=12n to=22n
 .meas tran up_c_recovered param='(up_c_window_end < vdd/2) * (up_c_pre_d_b_end < vdd/2) * (up_c_capture_next > vdd/2)'
+.meas tran power_up_recovered param='up_a_recovered * up_b_recovered * up_c_recovered'
 .end

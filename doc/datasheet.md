@@ -33,7 +33,30 @@ A datapath read of the row that the processor writes in the same cycle returns a
 
 The table below gives each row of the specification and the project's own rows with the worst figure found. A row marked "not built" stands in signoff/pending.
 
-CHARACTERISTICS_TABLE
+| Row | Limit | tt | ss | ff | sf | fs | Bench |
+|---|---|---|---|---|---|---|---|
+| dp_access, 1.08 V at ss, -40 / 105 C | at most 5 ns | 1.92 / 1.99 ns (1.2 V) | 3.30 / 3.20 ns | | | | access |
+| read_margin, 1.08 V, -40 / 105 C, mean - 3 sigma | at least 60 mV | 172.2 / 116.1 | 203.8 / 156.3 | 141.9 / 77.6 | 195.0 / 144.1 | 152.4 / 91.3 | read_margin, 30 samples |
+| write_margin, 1.08 V, -40 C, mean - 3 sigma | at least 100 mV | 328.6 | 272.8 | 382.6 | 284.3 | 372.0 | write_margin, 30 samples |
+| pattern, bit errors | 0 | 0 | 0 | 0 | 0 | 0 | pattern |
+| function_typical, bit errors | 0 | 0 | | | | | pattern |
+| leakage per bit, 1.32 V, 105 C | at most 5 nA | | | 3.55 nA | | | leakage |
+| power, 1.2 V, 27 C | at most 0.4 mW | 0.210 mW | | | | | power |
+| model_agreement | within 10% | not built | | | | | model |
+| bist rows | | not built | | | | | bist_sim, bist_flow |
+| stretch: pattern at 0.96 V, 0 C | 0 | | 0 | | | | pattern |
+| stretch: dp_access | at most 3 ns | | 3.30 ns, missed | | | | access |
+| decoder_glitch (project) | at most 0.1 vdd | 0.0042 | 0.0034 | 0.0050 | | | decoder |
+| precharge_after_wordline (project) | at least 0.01 ns | 0.38 ns | 0.39 ns | 0.27 ns | | | order |
+| one_output_change (project) | at most 1 | 1 | 1 | 1 | | | order |
+| read_after_write_droop (project) | at most 50 mV | 0.35 mV | 0.27 mV | 0.34 mV | | | order |
+| distinct_words (project) | 0 | 0 of 1,268 | | | | | words |
+| replica_margin (project) | at least 1.5 | 2.23 | 2.04 | 2.33 | 2.08 | 2.25 | replica |
+| dp_power_up (project) | 1 (recovered) | 1 | 1 | 1 | | | control_dp |
+
+The pattern checks 1,236 output bits over its 64 cycles, and the highest unselected word line of either port stays below 0.006 of vdd at every corner. The read margin is worst at ff and 105 C. The leakage figure is the cells and their three bitlines, 1.77 nA from the cell supply and 1.78 nA from the bitlines. The whole macro's standby current per bit is not measured yet.
+
+The runs behind this table were `signoff sim signoff/alyra.toml BENCH --corner CORNER` on the schematic of this release. The read and write margins were run the same way on the cell bench configuration during design, and the replica figures at tt, ff, sf and fs come from its block bench during design; CI repeats every row in `signoff run`.
 
 ## 4. Port timing
 
@@ -55,6 +78,8 @@ Each bench was timed once at one corner on one thread of this machine, with othe
 | Bench | Corner timed | Runs in CI | Time of one run | minutes |
 |---|---|---|---|---|
 | pattern | tt | 6 (five corners and the 0.96 V stretch) | 22 min (65 cycles) | 45 |
+| words | tt | 1 | 20 min (65 cycles) | 45 |
+| control_dp | ss | 3 | 1.5 min | 5 |
 | access | ss, -40 C | 2 | 6 min (7 cycles) | 15 |
 | power | tt | 1 | 10 min (23 cycles) | 20 |
 | decoder | tt | 3 | 7.5 min (18 cycles) | 15 |
