@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .waves import columns
+
 CURVE_FILES = ("butterfly_q.txt", "butterfly_qb.txt")
 Q, QB = "v(xdut.q)", "v(xdut.qb)"
 GRID_POINTS = 4001
@@ -20,21 +22,7 @@ ROOT2 = np.sqrt(2.0)
 
 def read_curve(path):
     """q and qb from a wrdata file written with wr_singlescale and wr_vecnames."""
-    lines = Path(path).read_text().split("\n")
-    names = lines[0].split()
-    if Q not in names or QB not in names:
-        raise ValueError(f"{path}: no columns {Q} and {QB} in its header")
-
-    rows = [line.split() for line in lines[1:] if line.strip()]
-    if len(rows) < 10 or any(len(row) != len(names) for row in rows):
-        raise ValueError(f"{path}: {len(rows)} rows, or rows of the wrong length")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise ValueError(f"{path}: {error}") from None
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: values that are not finite")
-    return table[:, names.index(Q)], table[:, names.index(QB)]
+    return tuple(columns(path, [Q, QB], minimum_rows=10))
 
 
 # -----------------------------------------------------------------------------

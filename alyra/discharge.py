@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .waves import columns
+
 
 @dataclass(frozen=True)
 class Device:
@@ -139,18 +141,6 @@ def threshold(v_gs, current):
 
 def read_device_curve(path):
     """(v_gs, v_ds, drain current) from a wrdata file with vector names."""
-    lines = Path(path).read_text().split("\n")
-    names = lines[0].split()
-    wanted = ["v(g)", "v(d)", "i(vdrain)"]
-    if any(name not in names for name in wanted):
-        raise ValueError(f"{path}: header {names} lacks one of {wanted}")
-    rows = [line.split() for line in lines[1:] if line.strip()]
-    if len(rows) < 5 or any(len(row) != len(names) for row in rows):
-        raise ValueError(f"{path}: {len(rows)} rows, or rows of the wrong length")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise ValueError(f"{path}: {error}") from None
-    v_gs, v_ds, current = (table[:, names.index(name)] for name in wanted)
+    v_gs, v_ds, current = columns(path, ["v(g)", "v(d)", "i(vdrain)"], minimum_rows=5)
     # the drain source delivers the current, so ngspice reports it negative
     return v_gs, v_ds, -current

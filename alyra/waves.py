@@ -12,23 +12,25 @@ class WaveError(ValueError):
     """A waveform file or signal that can't be measured."""
 
 
+class MissingWaveFile(WaveError, FileNotFoundError):
+    """A waveform file that the bench did not write."""
+
+
 # -----------------------------------------------------------------------------
 # Reading
 # -----------------------------------------------------------------------------
 
-def read_wrdata(path):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames.
-
-    Returns (time, {name: values}), names in lower case without v( ).
+def read_table(path, minimum_rows=2):
+    """The header names and the number table of a wrdata file written with
+    wr_singlescale and wr_vecnames. The scale is the first column.
     """
     path = Path(path)
     if not path.is_file():
-        raise WaveError(f"{path}: no such waveform file")
+        raise MissingWaveFile(f"{path}: no such waveform file")
     lines = path.read_text(errors="replace").split("\n")
-    header = lines[0].split() if lines else []
-    if len(header) < 2 or header[0].lower() != "time":
-        raise WaveError(f"{path}: no 'time' header line (wr_vecnames unset?)")
-    names = [_plain(name) for name in header[1:]]
+    names = lines[0].split() if lines else []
+    if len(names) < 2:
+        raise WaveError(f"{path}: no header line of vector names (wr_vecnames unset?)")
     if len(set(names)) != len(names):
         raise WaveError(f"{path}: repeated signal names")
 
@@ -37,22 +39,44 @@ def read_wrdata(path):
         if not line.strip():
             continue
         words = line.split()
-        if len(words) != len(header):
-            raise WaveError(f"{path}:{number}: {len(words)} columns, expected {len(header)}")
+        if len(words) != len(names):
+            raise WaveError(f"{path}:{number}: {len(words)} columns, expected {len(names)}")
         try:
             rows.append([float(word) for word in words])
         except ValueError:
             raise WaveError(f"{path}:{number}: unreadable number in {line.strip()[:60]!r}") from None
-    if len(rows) < 2:
-        raise WaveError(f"{path}: fewer than two time points")
+    if len(rows) < minimum_rows:
+        raise WaveError(f"{path}: {len(rows)} rows, fewer than {minimum_rows}")
 
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise WaveError(f"{path}: a value is not finite")
+    return names, table
+
+
+def columns(path, wanted, minimum_rows=2):
+    """The named columns of a wrdata file, in the order asked for."""
+    names, table = read_table(path, minimum_rows)
+    if absent := [name for name in wanted if name not in names]:
+        raise WaveError(f"{path}: no column {', '.join(absent)} in its header")
+    return [table[:, names.index(name)] for name in wanted]
+
+
+def read_wrdata(path):
+    """Read a transient wrdata file.
+
+    Returns (time, {name: values}), names in lower case without v( ).
+    """
+    names, table = read_table(path)
+    if names[0].lower() != "time":
+        raise WaveError(f"{path}: the first column is {names[0]}, not time")
+    plain = [_plain(name) for name in names[1:]]
+    if len(set(plain)) != len(plain):
+        raise WaveError(f"{path}: repeated signal names")
     time = table[:, 0]
     if np.any(np.diff(time) < 0):
         raise WaveError(f"{path}: time runs backwards")
-    return time, {name: table[:, column + 1] for column, name in enumerate(names)}
+    return time, {name: table[:, column + 1] for column, name in enumerate(plain)}
 
 
 def _plain(name):
