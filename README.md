@@ -26,7 +26,7 @@ ALYRA is a 16-word by 12-bit dual-port register file for IHP SG13G2 at 1.2 V. It
 
 ## 2. Results
 
-The table below lists every row of the specification with its figure in this release. Figures come from the schematic with estimated wire loads; no block is drawn yet. Each names the bench and corner of the run that made it.
+The table below lists every row of the specification with its figure in this release. Figures come from the schematic with estimated wire loads, because no block is drawn yet. Each names the bench and corner of the run that made it, and every one is the worst figure of the `signoff run` in `.ci/run` (SIGNOFF OPEN, with only the parts listed below open).
 
 | Row | Limit | Figure | Bench and run |
 |---|---|---|---|
@@ -42,7 +42,9 @@ The table below lists every row of the specification with its figure in this rel
 
 The self-test controller's rows (bist_bench, bist_reset, bist_route and both slacks) wait for the controller, which is not built yet.
 
-The rows that are not met, and every part of the specification not built yet, are listed in signoff/pending with their reasons. The datasheet (doc/datasheet.md) gives the pins, the timing of each port and the figures of every bench.
+The project adds rows of its own for the control order, all met at tt, ss and ff: no unselected word line above 0.006 of vdd on any address step (decoder), precharge on at least 0.26 ns after the last word line falls below 10% of vdd, at most one change of any output in a cycle, and no bitline droop above 0.4 mV before a read that follows a write of the opposite word (order). A second pattern of 16 distinct words with partial collisions passes at tt (words), the replica column is at least 2.04 times slower than a -4 sigma read stack at every corner (replica), and the datapath control recovers from every power-up state (control_dp).
+
+The parts of the specification not built yet are listed in signoff/pending with their reasons: the timed model and its agreement row, the March C- self-test controller and its flow, the drawn column, the four planted faults, the whole-macro standby current and the input setup and hold times. The datasheet (doc/datasheet.md) gives the pins, the timing of each port and the figures of every bench.
 
 ## 3. Building and testing
 

@@ -56,7 +56,7 @@ The table below gives each row of the specification and the project's own rows w
 
 The pattern checks 1,236 output bits over its 64 cycles, and the highest unselected word line of either port stays below 0.006 of vdd at every corner. The read margin is worst at ff and 105 C. The leakage figure is the cells and their three bitlines, 1.77 nA from the cell supply and 1.78 nA from the bitlines. The whole macro's standby current per bit is not measured yet.
 
-The runs behind this table were `signoff sim signoff/alyra.toml BENCH --corner CORNER` on the schematic of this release. The read and write margins were run the same way on the cell bench configuration during design, and the replica figures at tt, ff, sf and fs come from its block bench during design; CI repeats every row in `signoff run`.
+The worst figure of each row comes from the `signoff run` of `.ci/run` on a clean clone of this release, which gave the same figures as the single-corner `signoff sim` runs made during design. The figures at the other corners come from those single-corner runs (`signoff sim signoff/alyra.toml BENCH --corner CORNER`), all on the schematic.
 
 ## 4. Port timing
 
@@ -89,4 +89,4 @@ Each bench was timed once at one corner on one thread of this machine, with othe
 | leakage | ff, 105 C | 1 | 1.8 s | 1 |
 | replica | ss | 5 | 1.5 s | 1 |
 
-The macro benches dominate. With the six pattern runs in parallel on eight cores, the whole sign-off run is expected to take 35 to 45 minutes of wall time; the time of the last CI run is in its log.
+The macro benches dominate. The whole `.ci/run` on a clean clone took 49 minutes of wall time and 229 core-minutes on eight cores, most of it the seven 64-cycle pattern runs, which run side by side.
