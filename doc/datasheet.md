@@ -71,6 +71,10 @@ The table below gives the internal timing of both ports at the typical and slow 
 | datapath capture width | 0.81 ns | 1.17 ns |
 | datapath rwl below 10% to precharge on | 0.62 ns | 0.79 ns |
 
+The figure below shows two datapath reads from the access bench at tt and -40 C (schematic). Precharge turns off before the enable rises, capture follows the replica's done, and dp_dout changes once in each cycle. It is drawn by `python3 scripts/plot_access.py RUN_FOLDER doc/access_waves.png` from an access run folder.
+
+![Datapath reads](access_waves.png)
+
 ## 5. Bench run times
 
 Each bench was timed once at one corner on one thread of this machine, with other runs sharing its eight cores. Each bench's minutes setting in signoff/alyra.toml is about twice its time here.
