@@ -93,4 +93,4 @@ Each bench was timed once at one corner on one thread of this machine, with othe
 | leakage | ff, 105 C | 1 | 1.8 s | 1 |
 | replica | ss | 5 | 1.5 s | 1 |
 
-The macro benches dominate. The whole `.ci/run` on a clean clone took 49 minutes of wall time and 229 core-minutes on eight cores, most of it the seven 64-cycle pattern runs, which run side by side.
+The macro benches dominate. The whole `.ci/run` on a clean clone took 34 minutes of wall time and 251 core-minutes on eight cores, most of it the seven 64-cycle pattern runs, which run side by side.
