@@ -41,27 +41,9 @@ def access(time, waves, cycles):
         "dp_access_fastest_ns": min(delay for *_, delay in found) * 1e9,
         "read_errors": len(errors),
         "window_ns": float(np.max(windows)) * 1e9,
-        "capture_to_precharge_ns": _capture_gap(time, waves, cycles, vdd) * 1e9,
+        "capture_to_precharge_ns": checks.capture_to_precharge(time, waves, cycles) * 1e9,
         "rwl_low_to_precharge_ns": float(np.min(gaps)) * 1e9,
     }
-
-
-def _capture_gap(time, waves, cycles, vdd):
-    """Shortest time from capture falling to pre_d_b turning precharge on."""
-    capture = signal(waves, "xdut.capture")
-    gate = signal(waves, "xdut.pre_d_b")
-    gaps = []
-    for index in range(len(cycles)):
-        start = seq.edge_time(index)
-        falls = checks.crossings(time, capture, vdd / 2, "fall")
-        falls = falls[(falls > start) & (falls < start + seq.PERIOD)]
-        ons = checks.crossings(time, gate, 0.9 * vdd, "fall")
-        ons = ons[(ons > start) & (ons < start + seq.PERIOD)]
-        if len(falls) and len(ons):
-            gaps.append(ons[-1] - falls[-1])
-    if not gaps:
-        raise WaveError("capture never closes before precharge in any cycle")
-    return min(gaps)
 
 
 def decoder(time, waves, cycles):

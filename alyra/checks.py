@@ -187,6 +187,25 @@ def precharge_gaps(time, waves, cycles, line, row_of, precharge):
     return np.array(gaps)
 
 
+def capture_to_precharge(time, waves, cycles):
+    """Shortest time from capture falling to pre_d_b turning precharge on
+    (falling below 90% of vdd) within one cycle.
+    """
+    vdd = supply_level(waves)
+    falls = crossings(time, signal(waves, "xdut.capture"), vdd / 2, "fall")
+    ons = crossings(time, signal(waves, "xdut.pre_d_b"), 0.9 * vdd, "fall")
+    gaps = []
+    for index in range(len(cycles)):
+        start = seq.edge_time(index)
+        closing = falls[(falls > start) & (falls < start + seq.PERIOD)]
+        opening = ons[(ons > start) & (ons < start + seq.PERIOD)]
+        if len(closing) and len(opening):
+            gaps.append(opening[-1] - closing[-1])
+    if not gaps:
+        raise WaveError("capture never closes before precharge in any cycle")
+    return min(gaps)
+
+
 def output_changes(time, waves, cycles):
     """The most crossings of vdd/2 by one output bit within one cycle."""
     vdd = supply_level(waves)

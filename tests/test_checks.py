@@ -152,3 +152,39 @@ def test_crossed_rows_fail_the_words_pass():
     crossed = [seq.Cycle(c.proc_en, c.proc_we, {2: 4, 4: 2}.get(c.proc_addr, c.proc_addr), c.proc_din, c.dp_addr) for c in cycles]
     time, waves = ideal(crossed)
     assert len(checks.read_errors(time, waves, cycles)) > 0
+
+
+def test_capture_to_precharge_gap_and_its_worst():
+    cycles = seq.access_cycles()
+    time, waves = ideal(cycles)
+    # capture falls at 2.6 ns + 25 ps, the gate crosses 90% at 3.6 ns + 5 ps
+    assert checks.capture_to_precharge(time, waves, cycles) == pytest.approx(0.98e-9, abs=12e-12)
+    start = seq.edge_time(3)
+    inside = (time > start + 2.6e-9) & (time < start + 3.2e-9)
+    waves["xdut.capture"] = np.where(inside, 1.2, waves["xdut.capture"])
+    assert checks.capture_to_precharge(time, waves, cycles) == pytest.approx(0.4e-9, abs=15e-12)
+
+
+def test_capture_that_never_closes_raises():
+    cycles = seq.access_cycles()
+    time, waves = ideal(cycles)
+    waves["xdut.capture"] = np.zeros_like(time)
+    with pytest.raises(WaveError):
+        checks.capture_to_precharge(time, waves, cycles)
+
+
+def test_pulse_widths_of_the_window():
+    cycles = seq.access_cycles()
+    time, waves = ideal(cycles)
+    widths = checks.pulse_widths(time, waves["xdut.denable"], 0.6)
+    assert len(widths) == len(cycles)
+    assert np.allclose(widths, 2.0e-9, atol=12e-12)
+
+
+def test_access_bench_prints_figures(tmp_path, capsys):
+    cycles = seq.access_cycles()
+    time, waves = ideal(cycles, access=lambda index, bit: 1.5e-9 if bit == 4 else OUTPUT_DELAY)
+    write_wrdata(tmp_path / "waves.dat", time, waves)
+    assert bench.main(["access", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "dp_access_ns = 2" in out and "dp_access_fastest_ns = 1.5" in out
