@@ -1,6 +1,6 @@
 # ALYRA design notes
 
-Each entry is a design failure met on the way, with its cause and the fix that the design now carries.
+Each entry is a design failure met on the way, with its cause and the fix that the design now carries. Every figure here comes from a schematic run of the bench named beside it, or of the block bench of the same block in benches/blocks/.
 
 ## 1. Bit cell and sizing
 
