@@ -14,7 +14,7 @@ NETLISTS   := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all netlists pattern stimulus test sweep clean
+.PHONY: all netlists pattern stimulus test sweep clean requirements
 
 # -----------------------------------------------------------------------------
 # Main job
@@ -22,7 +22,7 @@ export PDK      := ihp-sg13g2
 
 all: netlists pattern
 
-pattern: netlists
+pattern: requirements netlists
 	signoff sim $(CONFIG) pattern --corner tt
 
 # -----------------------------------------------------------------------------
@@ -40,6 +40,9 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/alyra_nmos.sym xschem/alyra_pmos.sy
 clean:
 	rm -rf $(BUILD)
 
+requirements:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
@@ -52,7 +55,7 @@ sweep: netlists
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlists
+test: requirements netlists
 	$(PYTHON) -m pytest -q
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \

@@ -62,7 +62,7 @@ def order(time, waves, cycles):
     }
 
 
-FIGURES = {"pattern": pattern, "words": pattern, "access": access, "decoder": decoder, "order": order}
+FIGURES = {"pattern": pattern, "access": access, "decoder": decoder, "order": order}
 
 
 def main(argv):

@@ -67,12 +67,22 @@ def read(row, dp_addr, din=0):
     return Cycle(1, 0, row, din, dp_addr)
 
 
+# Rows whose addresses take every bit both ways, and words whose twelve column
+# signatures over these rows are distinct, so crossed rows or columns read
+# wrong. Each word changes five to seven bits of the inverse checkerboard.
+OVERWRITE_ROWS = (5, 10, 3, 12)
+OVERWRITE_WORDS = (0xAD0, 0x1CE, 0x43C, 0xC87)
+
+
 def pattern_cycles():
-    """Checkerboard and inverse on both ports, in address order, 64 cycles.
+    """Checkerboard, inverse and partial overwrites on both ports, 72 cycles.
 
     Writes of the checkerboard are read back by the datapath in the next
     cycle. Inverse writes collide with a datapath read of the same row on even
-    rows, and the next cycle reads that row again.
+    rows, and the next cycle reads that row again. The last eight cycles
+    overwrite four rows with distinct words during a datapath read of the
+    same row, so the bits that the write leaves unchanged are checked, and
+    both ports read the new word in the next cycle.
     """
     cycles = []
     for row in range(WORDS):
@@ -83,35 +93,9 @@ def pattern_cycles():
         cycles.append(write(row, inverse(checkerboard(row)), row if row % 2 == 0 else row - 1))
     for row in range(WORDS):
         cycles.append(read(row, row, din=checkerboard(row)))
-    return cycles
-
-
-# Column signatures of these words are distinct and each pair of words differs
-# in at least two bits, so crossed rows or columns read wrong.
-DISTINCT_WORDS = (0x3A1, 0xA22, 0xA14, 0xFB6, 0xAE8, 0x022, 0x7EB, 0xE2A,
-                  0xAB8, 0x4D9, 0xFDC, 0x92C, 0x178, 0xF4B, 0xD0C, 0x874)
-
-
-def overwrite_mask(row):
-    """Four bits that the second write of a row changes."""
-    return 0x00F << (4 * (row % 3))
-
-
-def words_cycles():
-    """Sixteen distinct words on both ports, then collisions that leave bits unchanged, 64 cycles.
-
-    The processor and datapath read different rows in the second quarter, so a
-    crossing on one port's decoder shows on its own.
-    """
-    cycles = []
-    for row in range(WORDS):
-        cycles.append(write(row, DISTINCT_WORDS[row], (row - 1) % WORDS))
-    for row in range(WORDS):
-        cycles.append(read(row, WORDS - 1 - row, din=inverse(DISTINCT_WORDS[row])))
-    for row in range(WORDS):
-        cycles.append(write(row, DISTINCT_WORDS[row] ^ overwrite_mask(row), row))
-    for row in range(WORDS):
-        cycles.append(read(row, (row + 5) % WORDS, din=DISTINCT_WORDS[row]))
+    for row, word in zip(OVERWRITE_ROWS, OVERWRITE_WORDS):
+        cycles.append(write(row, word, row))
+        cycles.append(read(row, row, din=inverse(word)))
     return cycles
 
 
@@ -128,15 +112,22 @@ def access_cycles():
 
 
 def power_cycles():
-    """Datapath reads every cycle; the processor alternates writes and reads."""
-    cycles = []
-    for index in range(22):
-        row = (index // 2) % WORDS
-        word = checkerboard(row) if (index // 2) % 2 == 0 else inverse(checkerboard(row))
+    """Datapath reads every cycle; the processor alternates writes and reads.
+
+    Even rows hold 0xAAA and odd rows 0x555. Rows 0 and 1 are written first,
+    then each write is read back by the processor in the next cycle, so
+    proc_din and proc_dout toggle. The datapath reads an even row in write
+    cycles and an odd row in read cycles, both already written, so dp_dout
+    toggles every cycle.
+    """
+    cycles = [write(0, 0xAAA, 1), write(1, 0x555, 0)]
+    for index in range(20):
+        row = index // 2 + 2
+        word = 0xAAA if row % 2 == 0 else 0x555
         if index % 2 == 0:
-            cycles.append(write(row, word, (row + 8) % WORDS))
+            cycles.append(write(row, word, row - 1 if row % 2 else row - 2))
         else:
-            cycles.append(read(row, (row + 9) % WORDS, din=word))
+            cycles.append(read(row, row if row % 2 else row - 1, din=inverse(word)))
     return cycles
 
 
@@ -169,7 +160,6 @@ def order_cycles():
 
 SEQUENCES = {
     "pattern": pattern_cycles,
-    "words": words_cycles,
     "access": access_cycles,
     "power": power_cycles,
     "decoder": decoder_cycles,

@@ -145,11 +145,11 @@ def test_bench_fails_without_file(tmp_path):
     assert bench.main(["pattern", str(tmp_path)]) == 1
 
 
-def test_crossed_rows_fail_the_words_pass():
-    cycles = seq.words_cycles()
+def test_crossed_rows_fail_the_pattern():
+    cycles = seq.pattern_cycles()
     time, waves = ideal(cycles)
     assert checks.read_errors(time, waves, cycles) == []
-    crossed = [seq.Cycle(c.proc_en, c.proc_we, {2: 4, 4: 2}.get(c.proc_addr, c.proc_addr), c.proc_din, c.dp_addr) for c in cycles]
+    crossed = [seq.Cycle(c.proc_en, c.proc_we, {3: 5, 5: 3}.get(c.proc_addr, c.proc_addr), c.proc_din, c.dp_addr) for c in cycles]
     time, waves = ideal(crossed)
     assert len(checks.read_errors(time, waves, cycles)) > 0
 

@@ -9,9 +9,9 @@ from alyra import sequences as seq
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def test_pattern_is_64_cycles_in_address_order():
+def test_pattern_is_72_cycles_in_address_order():
     cycles = seq.pattern_cycles()
-    assert len(cycles) == 64
+    assert len(cycles) == 72
     assert [c.proc_addr for c in cycles[:16]] == list(range(16))
     assert all(c.proc_write for c in cycles[:16]) and all(c.proc_read for c in cycles[16:32])
 
@@ -77,20 +77,38 @@ def test_stimulus_drives_every_pin_once():
         assert text.count(f"v_{pin} src_{pin} ") == 1
 
 
-def test_distinct_words_tell_rows_and_columns_apart():
-    words = seq.DISTINCT_WORDS
-    assert len(set(words)) == 16
+def test_overwrite_words_tell_rows_and_columns_apart():
+    words = seq.OVERWRITE_WORDS
+    rows = seq.OVERWRITE_ROWS
     assert min(bin(a ^ b).count("1") for i, a in enumerate(words) for b in words[i + 1:]) >= 2
-    signatures = [sum(((w >> column) & 1) << row for row, w in enumerate(words)) for column in range(12)]
+    signatures = [sum(((w >> column) & 1) << k for k, w in enumerate(words)) for column in range(12)]
     assert len(set(signatures)) == 12
+    for bit in range(4):
+        assert {(row >> bit) & 1 for row in rows} == {0, 1}
 
 
-def test_words_collisions_check_unchanged_bits():
-    cycles = seq.words_cycles()
+def test_pattern_overwrites_check_unchanged_bits():
+    cycles = seq.pattern_cycles()
     expected = seq.expected_reads(cycles)
-    collisions = [i for i, c in enumerate(cycles) if c.proc_write and c.proc_addr == c.dp_addr and i >= 32]
-    assert len(collisions) == 16
-    for index in collisions:
+    partial = [i for i, c in enumerate(cycles) if c.proc_write and c.proc_addr == c.dp_addr and i >= 64]
+    assert len(partial) == 4
+    for index in partial:
         dp = expected[index][1]
-        assert bin(dp.defined).count("1") == 8
-        assert 0 < dp.word & dp.defined < dp.defined
+        assert 3 <= bin(dp.defined).count("1") <= 9
+        assert expected[index + 1][1].word == cycles[index].proc_din
+        assert expected[index + 1][0].word == cycles[index].proc_din
+        assert expected[index + 1][0].defined == seq.MASK
+
+
+def test_power_toggles_data_on_both_ports():
+    cycles = seq.power_cycles()
+    expected = seq.expected_reads(cycles)
+    measured = range(2, 22)
+    writes = [cycles[i].proc_din for i in measured if cycles[i].proc_write]
+    assert all(a == seq.inverse(b) for a, b in zip(writes, writes[1:]))
+    proc = [expected[i][0] for i in measured if cycles[i].proc_read]
+    assert all(p.defined == seq.MASK for p in proc)
+    assert all(a.word == seq.inverse(b.word) for a, b in zip(proc, proc[1:]))
+    dp = [expected[i][1] for i in measured]
+    assert all(d.defined == seq.MASK for d in dp)
+    assert all(a.word == seq.inverse(b.word) for a, b in zip(dp, dp[1:]))

@@ -19,12 +19,12 @@ C {lab_pin.sym} -180 -360 0 0 {name=l2 lab=qb}
 C {lab_pin.sym} -140 -330 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} -140 -360 0 0 {name=l4 lab=vdd}
 C {alyra_nmos.sym} -160 -240 0 0 {name=M2
-w=0.4u
+w=0.5u
 l=0.13u
-as=0.136p
-ad=0.136p
-ps=1.48u
-pd=1.48u
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
 }
 C {lab_pin.sym} -140 -270 0 0 {name=l5 lab=q}
 C {lab_pin.sym} -180 -240 0 0 {name=l6 lab=qb}
@@ -43,12 +43,12 @@ C {lab_pin.sym} 140 -360 0 0 {name=l10 lab=q}
 C {lab_pin.sym} 180 -330 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 180 -360 0 0 {name=l12 lab=vdd}
 C {alyra_nmos.sym} 160 -240 0 0 {name=M4
-w=0.4u
+w=0.5u
 l=0.13u
-as=0.136p
-ad=0.136p
-ps=1.48u
-pd=1.48u
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
 }
 C {lab_pin.sym} 180 -270 0 0 {name=l13 lab=qb}
 C {lab_pin.sym} 140 -240 0 0 {name=l14 lab=q}
@@ -56,8 +56,8 @@ C {lab_pin.sym} 180 -210 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 180 -240 0 0 {name=l16 lab=vss}
 T {pull-ups 0.15/0.50 hold the nodes against leakage only, and the long
 gate keeps PMOS leakage low and the write margin wide} 260 -400 0 0 0.2 0.2 {}
-T {pull-downs 0.40/0.13, the smallest nominal area on the design chart
-whose read margin keeps a sigma of room above 60 mV at ff and 105 C} 260 -260 0 0 0.2 0.2 {}
+T {pull-downs 0.50/0.13, cell ratio 3.3, moves margin from write to read
+while the worst-state leakage stays under 4.5 nA at ff and 105 C} 260 -260 0 0 0.2 0.2 {}
 T {processor port} -240 -140 0 0 0.3 0.3 {}
 C {alyra_nmos.sym} -160 -60 0 0 {name=M5
 w=0.15u
@@ -83,7 +83,7 @@ C {lab_pin.sym} 180 -90 0 0 {name=l21 lab=blb}
 C {lab_pin.sym} 140 -60 0 0 {name=l22 lab=wl}
 C {lab_pin.sym} 180 -30 0 0 {name=l23 lab=qb}
 C {lab_pin.sym} 180 -60 0 0 {name=l24 lab=vss}
-T {access gates at minimum width from the design chart, cell ratio 2.7,
+T {access gates at minimum width from the design chart, cell ratio 3.3,
 write margin far above 100 mV with the long pull-ups} 260 -80 0 0 0.2 0.2 {}
 T {datapath read stack} -240 60 0 0 0.3 0.3 {}
 C {alyra_nmos.sym} -160 140 0 0 {name=M7
