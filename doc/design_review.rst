@@ -70,11 +70,12 @@ The table lists every finding with its status in this release.
        write-margin limit.
    * - 9. The pattern uses two words, so crossed data bits or rows pass.
      - serious
-     - A second pass writes 16 distinct words whose columns all differ, reads
-       them on both ports from different rows, then rewrites four bits of
-       each row while the datapath reads it, so the unchanged bits of every
-       collision are checked.
-     - words bench, project row distinct_words at tt.
+     - The pattern's last eight cycles overwrite rows 5, 10, 3 and 12 with
+       words whose twelve column signatures differ, each during a datapath
+       read of the same row, and both ports read the new word in the next
+       cycle. The separate words pass is retired.
+     - pattern bench at every corner; tests/test_checks.py shows that
+       crossing rows 3 and 5 fails the pattern.
    * - 10. A datapath replica that fires too early passes every row.
      - serious
      - The replica stack is six cell-size devices in series, and its rbl must
@@ -98,3 +99,46 @@ The table lists every finding with its status in this release.
        replica bitline at 0 V, and once with the bitline precharged; all three
        recover within one cycle at tt, ss and ff (project row dp_power_up).
        Every macro bench ramps the supply from 0 V.
+   * - 13. Write data misses hold: the data registers are clocked through a
+       clock gate and a buffer, 0.20 to 0.48 ns after proc_clk, so a word
+       launched by a kit register on proc_clk is taken one cycle late.
+     - serious
+     - Not in this release. Every input register is to be clocked from the
+       one buffered, ungated port clock, with a recirculating multiplexer
+       keeping the data word on reads.
+     - listed in signoff/pending as input_setup_hold.
+   * - 14. The pattern checks no bit during its collisions, because every
+       colliding write changes every bit.
+     - serious
+     - Four partial overwrites with distinct words (case 9), each changing
+       five to seven bits.
+     - pattern bench at every corner; tests/test_sequences.py checks that
+       each overwrite leaves 5 to 7 defined bits and that the next read is
+       fully defined.
+   * - 15. The power bench never toggles write data, and the datapath reads
+       rows never written.
+     - serious
+     - Writes alternate 0xAAA and 0x555, each is read back by the processor
+       in the next cycle, and the datapath alternates between written rows
+       of opposite words.
+     - power bench at tt; tests/test_sequences.py checks that proc_din,
+       proc_dout and dp_dout toggle in every measured cycle.
+   * - 16. The replica cannot follow the extracted column, because both
+       loads are typed in.
+     - serious
+     - Not in this release. The replica load is to be written by the build
+       from the column's extraction.
+     - listed in signoff/pending under column_layout.
+   * - 17. Leakage is averaged over stored states.
+     - minor
+     - The leakage bench holds one column of ones and one of zeros and
+       reports the worse (ones).
+     - leakage bench at ff, 105 C, 1.32 V.
+   * - 18. Nothing shows that a slow cell writes and reads within the
+       processor windows.
+     - serious
+     - A block bench hangs a cell with every device 4 sigma against the
+       write, and a cell with a 4 sigma weak access gate and pull-down, on
+       a column's bitlines, driven by the real control block and decoder.
+     - proc_timing bench, project rows write_in_window, write_completes
+       and read_in_window at every corner.
