@@ -19,7 +19,7 @@ The macro has the pins below. Inputs are sampled on the rising edge of their por
 | dp_dout[11:0] | output | read data, held for the whole cycle |
 | vdd, vss | supply | 1.08 V to 1.32 V |
 
-Setup and hold times of the inputs are not characterised yet. The benches change every input half a period away from the clock edge.
+Setup and hold times of the inputs are not characterised yet, and the benches change every input half a period away from the clock edge. Note that the write data registers are clocked through a clock gate, 0.20 to 0.48 ns after proc_clk, so write data launched by a register on proc_clk needs about 0.5 ns of hold delay in this release.
 
 ## 2. Operation
 
@@ -31,32 +31,39 @@ A datapath read of the row that the processor writes in the same cycle returns a
 
 ## 3. Characteristics
 
-The table below gives each row of the specification and the project's own rows with the worst figure found. A row marked "not built" stands in signoff/pending.
+The table below gives each row of the specification and the project's own rows with the worst figure found and where it falls. A row marked "not built" stands in signoff/pending. Every figure comes from the schematic with estimated wire loads.
 
-| Row | Limit | tt | ss | ff | sf | fs | Bench |
+| Row | Limit | Worst figure | Where | Bench and run |
+|---|---|---|---|---|
+| dp_access, 1.08 V at ss, -40 / 105 C | at most 5 ns | 3.30 / 3.20 ns | ss, -40 C | access, `signoff run` of `.ci/run` |
+| read_margin, 1.08 V, -40 / 105 C, mean - 3 sigma | at least 60 mV | 97.0 mV | ff, 105 C | read_margin, 30 samples, `signoff sim` at ff |
+| write_margin, 1.08 V, -40 C, mean - 3 sigma | at least 100 mV | 265.3 mV | ss | write_margin, 30 samples, `signoff sim` at ss |
+| pattern, bit errors | 0 | 0 of 1,404 checked bits | tt | pattern, `signoff sim` at tt |
+| function_typical, bit errors | 0 | 0 | tt | pattern, `signoff sim` at tt |
+| leakage per bit, 1.32 V, 105 C, worst stored state | at most 5 nA | 4.36 nA | ff, all ones | leakage, `signoff run` of `.ci/run` |
+| power, 1.2 V, 27 C | at most 0.4 mW | 0.268 mW | tt | power, `signoff run` of `.ci/run` |
+| model_agreement | within 10% | not built | | model |
+| bist rows | | not built | | bist_sim, bist_flow |
+| stretch: pattern at 0.96 V, 0 C | 0 | 0 | tt process at 0.96 V and 0 C | pattern, `signoff sim` at tt |
+| stretch: dp_access | at most 3 ns | 3.30 ns, missed | ss, -40 C | access, `signoff run` of `.ci/run` |
+| write_in_window (project) | at least 0 ns | 1.68 ns | tt | proc_timing, `signoff sim` at tt |
+| write_completes (project) | 1 | 1 | tt | proc_timing, `signoff sim` at tt |
+| read_in_window (project) | at least 0 ns | 0.93 ns | tt | proc_timing, `signoff sim` at tt |
+
+The decoder, order, replica and control_dp rows of the project are listed with their figures in the previous release's table below, from runs of the 0.40 um pull-down cell. The control blocks and the decoder did not change in this release.
+
+| Row (project) | Limit | tt | ss | ff | sf | fs | Bench |
 |---|---|---|---|---|---|---|---|
-| dp_access, 1.08 V at ss, -40 / 105 C | at most 5 ns | 1.92 / 1.99 ns (1.2 V) | 3.30 / 3.20 ns | | | | access |
-| read_margin, 1.08 V, -40 / 105 C, mean - 3 sigma | at least 60 mV | 172.2 / 116.1 | 203.8 / 156.3 | 141.9 / 77.6 | 195.0 / 144.1 | 152.4 / 91.3 | read_margin, 30 samples |
-| write_margin, 1.08 V, -40 C, mean - 3 sigma | at least 100 mV | 328.6 | 272.8 | 382.6 | 284.3 | 372.0 | write_margin, 30 samples |
-| pattern, bit errors | 0 | 0 | 0 | 0 | 0 | 0 | pattern |
-| function_typical, bit errors | 0 | 0 | | | | | pattern |
-| leakage per bit, 1.32 V, 105 C | at most 5 nA | | | 3.55 nA | | | leakage |
-| power, 1.2 V, 27 C | at most 0.4 mW | 0.210 mW | | | | | power |
-| model_agreement | within 10% | not built | | | | | model |
-| bist rows | | not built | | | | | bist_sim, bist_flow |
-| stretch: pattern at 0.96 V, 0 C | 0 | | 0 | | | | pattern |
-| stretch: dp_access | at most 3 ns | | 3.30 ns, missed | | | | access |
-| decoder_glitch (project) | at most 0.1 vdd | 0.0042 | 0.0034 | 0.0050 | | | decoder |
-| precharge_after_wordline (project) | at least 0.01 ns | 0.38 ns | 0.39 ns | 0.27 ns | | | order |
-| one_output_change (project) | at most 1 | 1 | 1 | 1 | | | order |
-| read_after_write_droop (project) | at most 50 mV | 0.35 mV | 0.27 mV | 0.34 mV | | | order |
-| distinct_words (project) | 0 | 0 of 1,268 | | | | | words |
-| replica_margin (project) | at least 1.5 | 2.23 | 2.04 | 2.33 | 2.08 | 2.25 | replica |
-| dp_power_up (project) | 1 (recovered) | 1 | 1 | 1 | | | control_dp |
+| decoder_glitch | at most 0.1 vdd | 0.0042 | 0.0034 | 0.0050 | | | decoder |
+| precharge_after_wordline | at least 0.01 ns | 0.38 ns | 0.39 ns | 0.27 ns | | | order |
+| one_output_change | at most 1 | 1 | 1 | 1 | | | order |
+| read_after_write_droop | at most 50 mV | 0.35 mV | 0.27 mV | 0.34 mV | | | order |
+| replica_margin | at least 1.5 | 2.23 | 2.04 | 2.33 | 2.08 | 2.25 | replica |
+| dp_power_up | 1 (recovered) | 1 | 1 | 1 | | | control_dp |
 
-The pattern checks 1,236 output bits over its 64 cycles, and the highest unselected word line of either port stays below 0.006 of vdd at every corner. The read margin is worst at ff and 105 C. The leakage figure is the cells and their three bitlines, 1.77 nA from the cell supply and 1.78 nA from the bitlines. The whole macro's standby current per bit is not measured yet.
+The pattern checks 1,404 output bits over its 72 cycles. Its last eight cycles overwrite rows 5, 10, 3 and 12 with words whose column signatures all differ, each during a datapath read of the same row, so the bits that a colliding write leaves unchanged are checked at every corner. The highest unselected word line stays below 0.005 of vdd at tt. The leakage figure is the worse of a column of ones (4.36 nA) and a column of zeros (3.52 nA), each counting the cell supply and the three bitlines. The whole macro's standby current per bit is not measured yet.
 
-The worst figure of each row comes from the `signoff run` of `.ci/run` on a clean clone of this release, which gave the same figures as the single-corner `signoff sim` runs made during design. The figures at the other corners come from those single-corner runs (`signoff sim signoff/alyra.toml BENCH --corner CORNER`), all on the schematic.
+The proc_timing bench hangs two slow cells on a column's bitlines, driven by the processor control block and row decoder. One has every device 4 sigma against a write, and its flip must come before its word line falls. The other has its access gate and pull-down 4 sigma weak, and its bitline must reach a sense trip lowered by the inverter's own 4 sigma, plus the latch delay, before the read window closes.
 
 ## 4. Port timing
 
@@ -81,8 +88,8 @@ Each bench was timed once at one corner on one thread of this machine, with othe
 
 | Bench | Corner timed | Runs in CI | Time of one run | minutes |
 |---|---|---|---|---|
-| pattern | tt | 6 (five corners and the 0.96 V stretch) | 22 min (65 cycles) | 45 |
-| words | tt | 1 | 20 min (65 cycles) | 45 |
+| pattern | tt | 6 (five corners and the 0.96 V stretch) | 18 min (73 cycles, reltol 2e-3 and a 500 ps step ceiling) | 45 |
+| proc_timing | tt | 5 | 1.5 min (3 cycles) | 5 |
 | control_dp | ss | 3 | 1.5 min | 5 |
 | access | ss, -40 C | 2 | 6 min (7 cycles) | 15 |
 | power | tt | 1 | 10 min (23 cycles) | 20 |
