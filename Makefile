@@ -61,3 +61,14 @@ test: requirements netlists
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+# -----------------------------------------------------------------------------
+# Own layout rules
+# -----------------------------------------------------------------------------
+# The column's drawing script is not in this release, so this target has no
+# layout to read and fails.
+
+.PHONY: rules
+
+rules: $(BUILD)/layout/alyra_column.gds
+	$(PYTHON) -m alyra.rules $< alyra_column
