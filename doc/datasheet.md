@@ -36,21 +36,21 @@ The table below gives each row of the specification and the project's own rows w
 | Row | Limit | Worst figure | Where | Bench and run |
 |---|---|---|---|---|
 | dp_access, 1.08 V at ss, -40 / 105 C | at most 5 ns | 3.30 / 3.20 ns | ss, -40 C | access, `signoff run` of `.ci/run` |
-| read_margin, 1.08 V, -40 / 105 C, mean - 3 sigma | at least 60 mV | 97.0 mV | ff, 105 C | read_margin, 30 samples, `signoff sim` at ff |
-| write_margin, 1.08 V, -40 C, mean - 3 sigma | at least 100 mV | 265.3 mV | ss | write_margin, 30 samples, `signoff sim` at ss |
-| pattern, bit errors | 0 | 0 of 1,404 checked bits | tt | pattern, `signoff sim` at tt |
-| function_typical, bit errors | 0 | 0 | tt | pattern, `signoff sim` at tt |
+| read_margin, 1.08 V, -40 / 105 C, mean - 3 sigma | at least 60 mV | 97.0 mV | ff, 105 C | read_margin, 30 samples, `signoff run` of `.ci/run` |
+| write_margin, 1.08 V, -40 C, mean - 3 sigma | at least 100 mV | 265.3 mV | ss | write_margin, 30 samples, `signoff run` of `.ci/run` |
+| pattern, bit errors | 0 | 0 of 1,404 checked bits | tt, ss, ff, sf, fs | pattern, `signoff run` of `.ci/run` |
+| function_typical, bit errors | 0 | 0 | tt | pattern, `signoff run` of `.ci/run` |
 | leakage per bit, 1.32 V, 105 C, worst stored state | at most 5 nA | 4.36 nA | ff, all ones | leakage, `signoff run` of `.ci/run` |
 | power, 1.2 V, 27 C | at most 0.4 mW | 0.268 mW | tt | power, `signoff run` of `.ci/run` |
 | model_agreement | within 10% | not built | | model |
 | bist rows | | not built | | bist_sim, bist_flow |
-| stretch: pattern at 0.96 V, 0 C | 0 | 0 | tt process at 0.96 V and 0 C | pattern, `signoff sim` at tt |
+| stretch: pattern at 0.96 V, 0 C | 0 | not measured: the run stopped with 'timestep too small' at 261 ns | ss, 0.96 V, 0 C | pattern, `signoff run` of `.ci/run` |
 | stretch: dp_access | at most 3 ns | 3.30 ns, missed | ss, -40 C | access, `signoff run` of `.ci/run` |
-| write_in_window (project) | at least 0 ns | 1.68 ns | tt | proc_timing, `signoff sim` at tt |
-| write_completes (project) | 1 | 1 | tt | proc_timing, `signoff sim` at tt |
-| read_in_window (project) | at least 0 ns | 0.93 ns | tt | proc_timing, `signoff sim` at tt |
+| write_in_window (project) | at least 0 ns | 1.13 ns | ff | proc_timing, `signoff run` of `.ci/run` |
+| write_completes (project) | 1 | 1 | every corner | proc_timing, `signoff run` of `.ci/run` |
+| read_in_window (project) | at least 0 ns | 0.67 ns | ff | proc_timing, `signoff run` of `.ci/run` |
 
-The decoder, order, replica and control_dp rows of the project are listed with their figures in the previous release's table below, from runs of the 0.40 um pull-down cell. The control blocks and the decoder did not change in this release.
+The decoder, order, replica and control_dp rows of the project are listed below per corner. The worst figure of each is the same in the `signoff run` of `.ci/run` for this release; the other corners' figures come from the single-corner runs of the previous release, with the 0.40 um pull-down cell, because the control blocks and the decoder did not change.
 
 | Row (project) | Limit | tt | ss | ff | sf | fs | Bench |
 |---|---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ The decoder, order, replica and control_dp rows of the project are listed with t
 | replica_margin | at least 1.5 | 2.23 | 2.04 | 2.33 | 2.08 | 2.25 | replica |
 | dp_power_up | 1 (recovered) | 1 | 1 | 1 | | | control_dp |
 
-The pattern checks 1,404 output bits over its 72 cycles. Its last eight cycles overwrite rows 5, 10, 3 and 12 with words whose column signatures all differ, each during a datapath read of the same row, so the bits that a colliding write leaves unchanged are checked at every corner. The highest unselected word line stays below 0.005 of vdd at tt. The leakage figure is the worse of a column of ones (4.36 nA) and a column of zeros (3.52 nA), each counting the cell supply and the three bitlines. The whole macro's standby current per bit is not measured yet.
+The pattern checks 1,404 output bits over its 72 cycles. Its last eight cycles overwrite rows 5, 10, 3 and 12 with words whose column signatures all differ, each during a datapath read of the same row, so the bits that a colliding write leaves unchanged are checked at every corner. The highest unselected word line stays below 0.006 of vdd at every corner. The leakage figure is the worse of a column of ones (4.36 nA) and a column of zeros (3.52 nA), each counting the cell supply and the three bitlines. The whole macro's standby current per bit is not measured yet.
 
 The proc_timing bench hangs two slow cells on a column's bitlines, driven by the processor control block and row decoder. One has every device 4 sigma against a write, and its flip must come before its word line falls. The other has its access gate and pull-down 4 sigma weak, and its bitline must reach a sense trip lowered by the inverter's own 4 sigma, plus the latch delay, before the read window closes.
 
@@ -100,4 +100,4 @@ Each bench was timed once at one corner on one thread of this machine, with othe
 | leakage | ff, 105 C | 1 | 1.8 s | 1 |
 | replica | ss | 5 | 1.5 s | 1 |
 
-The macro benches dominate. The whole `.ci/run` on a clean clone took 34 minutes of wall time and 251 core-minutes on eight cores, most of it the seven 64-cycle pattern runs, which run side by side.
+The macro benches dominate. The whole `.ci/run` on a clean clone of this release took 30.8 minutes of wall time and 188.8 core-minutes (11,281 s user and 45 s system, measured with /usr/bin/time) on eight cores, with other work sharing the machine. That run ended SIGNOFF FAIL only on the lock check, because the column's locked limits were not yet copied; the copy is in this release.

@@ -26,3 +26,4 @@ Each entry is a design failure met on the way, with its cause and the fix that t
 1. The project's xschem symbols were reported missing when the kit's xschemrc was sourced from the project's rc file, because the kit's rc resets the library path. The project rc sets XSCHEM_USER_LIBRARY_PATH before sourcing it, and the Makefile rejects a netlist that names a missing symbol.
 3. The sense trip of the -4 sigma inverter in the proc_timing bench first came out above the nominal trip (0.606 against 0.580 V at tt), because the NMOS offset source had the sign of a weaker device. A lower trip needs a stronger NMOS and a weaker PMOS, so both gates now sit above the input by their offsets (0.488 V).
 2. The whole-macro benches took about 55 s of one core for each 10 ns cycle with reltol 1e-4 and the default solver, which puts the 64-cycle pattern at an hour. KLU and reltol 1e-3 bring it to about 20 s a cycle.
+4. With reltol 2e-3 and a 500 ps step ceiling, the 72-cycle pattern passed at all five corners in about 18 minutes a run, but its stretch run at ss, 0.96 V and 0 C stopped with 'timestep too small' at 261 ns on dp_dout0. The stretch point is not measured in this release and stands in signoff/pending.
