@@ -48,6 +48,7 @@ The table below gives each row of the specification and the project's own rows w
 | stretch: dp_access | at most 3 ns | 3.30 ns, missed | ss, -40 C | access, `signoff run` of `.ci/run` |
 | write_in_window (project) | at least 0 ns | 1.13 ns | ff | proc_timing, `signoff run` of `.ci/run` |
 | write_completes (project) | 1 | 1 | every corner | proc_timing, `signoff run` of `.ci/run` |
+| macro_standby (project, stretch) | at most 5 nA | 18.4 nA, missed | ff, 105 C | standby, `signoff sim` at ff |
 | read_in_window (project) | at least 0 ns | 0.67 ns | ff | proc_timing, `signoff run` of `.ci/run` |
 
 The decoder, order, replica and control_dp rows of the project are listed below per corner. The worst figure of each is the same in the `signoff run` of `.ci/run` for this release; the other corners' figures come from the single-corner runs of the previous release, with the 0.40 um pull-down cell, because the control blocks and the decoder did not change.
@@ -61,7 +62,7 @@ The decoder, order, replica and control_dp rows of the project are listed below 
 | replica_margin | at least 1.5 | 2.23 | 2.04 | 2.33 | 2.08 | 2.25 | replica |
 | dp_power_up | 1 (recovered) | 1 | 1 | 1 | | | control_dp |
 
-The pattern checks 1,404 output bits over its 72 cycles. Its last eight cycles overwrite rows 5, 10, 3 and 12 with words whose column signatures all differ, each during a datapath read of the same row, so the bits that a colliding write leaves unchanged are checked at every corner. The highest unselected word line stays below 0.006 of vdd at every corner. The leakage figure is the worse of a column of ones (4.36 nA) and a column of zeros (3.52 nA), each counting the cell supply and the three bitlines. The whole macro's standby current per bit is not measured yet.
+The pattern checks 1,404 output bits over its 72 cycles. Its last eight cycles overwrite rows 5, 10, 3 and 12 with words whose column signatures all differ, each during a datapath read of the same row, so the bits that a colliding write leaves unchanged are checked at every corner. The highest unselected word line stays below 0.006 of vdd at every corner. The leakage figure is the worse of a column of ones (4.36 nA) and a column of zeros (3.52 nA), each counting the cell supply and the three bitlines. The whole macro's standby current at ff, 1.32 V and 105 C, with both clocks stopped, is 18.4 nA per bit over its 192 bits (3.53 uA), from the standby bench in a `signoff sim` run at ff on a clean clone of this release. Most of it is the kit registers, gates and word-line drivers, which the leakage row does not count. It is printed as the stretch row macro_standby against the leakage row's 5 nA, and misses it.
 
 The proc_timing bench hangs two slow cells on a column's bitlines, driven by the processor control block and row decoder. One has every device 4 sigma against a write, and its flip must come before its word line falls. The other has its access gate and pull-down 4 sigma weak, and its bitline must reach a sense trip lowered by the inverter's own 4 sigma, plus the latch delay, before the read window closes.
 
