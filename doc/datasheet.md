@@ -101,4 +101,4 @@ Each bench was timed once at one corner on one thread of this machine, with othe
 | leakage | ff, 105 C | 1 | 1.8 s | 1 |
 | replica | ss | 5 | 1.5 s | 1 |
 
-The macro benches dominate. The whole `.ci/run` on a clean clone of this release took 30.8 minutes of wall time and 188.8 core-minutes (11,281 s user and 45 s system, measured with /usr/bin/time) on eight cores, with other work sharing the machine. That run ended SIGNOFF FAIL only on the lock check, because the column's locked limits were not yet copied; the copy is in this release.
+The macro benches dominate. The whole `.ci/run` on a clean clone of this release took 22.9 minutes of wall time and 176.3 core-minutes (10,530 s user and 49 s system, measured with /usr/bin/time) on eight cores, and ended SIGNOFF OPEN on both configurations with only the items of signoff/pending open. On a machine with two cores that is at least 88 minutes, within CI's 120.
