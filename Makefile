@@ -55,7 +55,7 @@ sweep: netlists
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: requirements netlists
+test: requirements netlists rules
 	$(PYTHON) -m pytest -q
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
@@ -65,10 +65,52 @@ test: requirements netlists
 # -----------------------------------------------------------------------------
 # Own layout rules
 # -----------------------------------------------------------------------------
-# The column's drawing script is not in this release, so this target has no
-# layout to read and fails.
 
 .PHONY: rules
 
 rules: $(BUILD)/layout/alyra_column.gds
 	$(PYTHON) -m alyra.rules $< alyra_column
+
+# -----------------------------------------------------------------------------
+# Drawn bit cell and column
+# -----------------------------------------------------------------------------
+
+MAGIC      ?= magic
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT     := $(BUILD)/layout/alyra_column.gds
+
+.PHONY: layout
+
+layout: $(LAYOUT)
+
+# Every bench simulates the extracted column, so netlists bring the layout.
+netlists: layout
+
+$(LAYOUT): layout/alyra_column.tcl
+	@mkdir -p $(@D) $${HOME:-/tmp}
+	rm -f $(@D)/alyra_cell.* $(@D)/alyra_column.*
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1
+	@for cell in alyra_cell alyra_column; do \
+	    [ -s $(@D)/$$cell.gds ] && [ -s $(@D)/$$cell.mag ] || { echo "$(@D)/$$cell: not written, see $(@D)/magic.log"; exit 1; }; \
+	done
+
+$(BUILD)/layout/alyra_cell.gds $(BUILD)/layout/alyra_cell.mag $(BUILD)/layout/alyra_column.mag: $(LAYOUT)
+
+# -----------------------------------------------------------------------------
+# Replica load from the column extraction
+# -----------------------------------------------------------------------------
+# The replica's rbl load is the extracted column's rbl wiring, so a change in
+# the drawing reaches the replica at the next build.
+
+COLUMN_LEAVES := $(patsubst %,$(BUILD)/xschem/%.spice,alyra_cell alyra_precharge alyra_write_driver alyra_sense_proc alyra_sense_dp)
+EXTRACTED     := $(BUILD)/extracted/alyra_column.spice
+
+$(EXTRACTED): $(LAYOUT) spice/alyra_column.spice $(COLUMN_LEAVES)
+	signoff extract signoff/alyra_column.toml alyra_column
+
+$(BUILD)/xschem/alyra_replica.spice: xschem/alyra_replica.sch xschem/alyra_nmos.sym xschem/alyra_pmos.sym xschem/xschemrc $(EXTRACTED)
+	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(abspath $(@D)) $< >/dev/null
+	@grep -q '^\*\*\.subckt alyra_replica' $@ || { echo "$@: no subcircuit written"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$@: missing symbols"; rm -f $@; exit 1; }
+	$(PYTHON) -m alyra.replica_load $(EXTRACTED) $@ || { rm -f $@; exit 1; }

@@ -1,6 +1,13 @@
 * =============================================================================
-* alyra_column.spice    one bit column with estimated wire loads
+* alyra_column.spice    one bit column, as drawn
 * =============================================================================
+
+* leaf cells, netlisted from xschem by make netlists
+.include ../build/xschem/alyra_cell.spice
+.include ../build/xschem/alyra_precharge.spice
+.include ../build/xschem/alyra_write_driver.spice
+.include ../build/xschem/alyra_sense_proc.spice
+.include ../build/xschem/alyra_sense_dp.spice
 
 .subckt alyra_column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
@@ -30,42 +37,4 @@ xwrite     din write bl blb vdd vss alyra_write_driver
 xsense     bl blb read proc_dout vdd vss alyra_sense_proc
 xsense_dp  rbl capture dp_dout vdd vss alyra_sense_dp
 
-* bitline wires, 50 um of Metal2 at 0.17 fF/um
-cbl  bl  vss 8.5f
-cblb blb vss 8.5f
-crbl rbl vss 8.5f
-
-* word-line segments, 3.6 um of Metal3 at 0.18 fF/um
-cwl0   wl0   vss 0.65f
-cwl1   wl1   vss 0.65f
-cwl2   wl2   vss 0.65f
-cwl3   wl3   vss 0.65f
-cwl4   wl4   vss 0.65f
-cwl5   wl5   vss 0.65f
-cwl6   wl6   vss 0.65f
-cwl7   wl7   vss 0.65f
-cwl8   wl8   vss 0.65f
-cwl9   wl9   vss 0.65f
-cwl10  wl10  vss 0.65f
-cwl11  wl11  vss 0.65f
-cwl12  wl12  vss 0.65f
-cwl13  wl13  vss 0.65f
-cwl14  wl14  vss 0.65f
-cwl15  wl15  vss 0.65f
-crwl0  rwl0  vss 0.65f
-crwl1  rwl1  vss 0.65f
-crwl2  rwl2  vss 0.65f
-crwl3  rwl3  vss 0.65f
-crwl4  rwl4  vss 0.65f
-crwl5  rwl5  vss 0.65f
-crwl6  rwl6  vss 0.65f
-crwl7  rwl7  vss 0.65f
-crwl8  rwl8  vss 0.65f
-crwl9  rwl9  vss 0.65f
-crwl10 rwl10 vss 0.65f
-crwl11 rwl11 vss 0.65f
-crwl12 rwl12 vss 0.65f
-crwl13 rwl13 vss 0.65f
-crwl14 rwl14 vss 0.65f
-crwl15 rwl15 vss 0.65f
 .ends alyra_column

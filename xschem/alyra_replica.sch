@@ -323,7 +323,8 @@ C {lab_pin.sym} 1340 40 0 0 {name=l98 lab=vss}
 C {lab_pin.sym} 1380 70 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 1380 40 0 0 {name=l100 lab=vss}
 T {rbl wire} 1640 -460 0 0 0.3 0.3 {}
-T {50 um of Metal2} 1640 -420 0 0 0.2 0.2 {}
+T {value replaced by the build} 1640 -420 0 0 0.2 0.2 {}
+T {from the column extraction} 1640 -390 0 0 0.2 0.2 {}
 C {capa.sym} 1680 -230 0 0 {name=C1
 value=8.5f
 }

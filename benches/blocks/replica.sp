@@ -15,29 +15,19 @@ xbrwl   rwl         rwl_src vbench 0 sg13g2_buf_1
 xbrep   rwl_replica rwl_src vbench 0 sg13g2_buf_1
 vdd     vdd 0 {vdd}
 
-* real column, one slow stack and 15 off drains
-xpre    vdd pre_d_b vdd vdd rbl vdd alyra_precharge
+* extracted column, every read word line off
+xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ pre_d_b pre_d_b 0 0 0 0 proc_dout dp_dout vdd 0 alyra_column
+
+* slow stack on the column's rbl
+* It reads in place of a drawn cell, whose storage node is inside the flat
+* extraction. Its drain adds one more junction to rbl, so the column is a little
+* slower than drawn.
 vslow1  rwl slow_rwl {offset}
 vslow2  vdd slow_q   {offset}
-xtop    rbl slow_rwl read_mid 0 sg13_lv_nmos w={read_w*1u} l=0.13u as={read_w*0.34p} ad={read_w*0.34p} ps={2*(read_w+0.34)*1u} pd={2*(read_w+0.34)*1u}
+xtop    xcol.rbl slow_rwl read_mid 0 sg13_lv_nmos w={read_w*1u} l=0.13u as={read_w*0.34p} ad={read_w*0.34p} ps={2*(read_w+0.34)*1u} pd={2*(read_w+0.34)*1u}
 xbottom read_mid slow_q 0 0 sg13_lv_nmos w={read_w*1u} l=0.13u as={read_w*0.34p} ad={read_w*0.34p} ps={2*(read_w+0.34)*1u} pd={2*(read_w+0.34)*1u}
-xload1  rbl 0 0 0 sg13_lv_nmos w={read_w*1u} l=0.13u as={read_w*0.34p} ad={read_w*0.34p} ps={2*(read_w+0.34)*1u} pd={2*(read_w+0.34)*1u}
-xload2  rbl 0 0 0 sg13_lv_nmos w={read_w*1u} l=0.13u as={read_w*0.34p} ad={read_w*0.34p} ps={2*(read_w+0.34)*1u} pd={2*(read_w+0.34)*1u}
-xload3  rbl 0 0 0 sg13_lv_nmos w={read_w*1u} l=0.13u as={read_w*0.34p} ad={read_w*0.34p} ps={2*(read_w+0.34)*1u} pd={2*(read_w+0.34)*1u}
-xload4  rbl 0 0 0 sg13_lv_nmos w={read_w*1u} l=0.13u as={read_w*0.34p} ad={read_w*0.34p} ps={2*(read_w+0.34)*1u} pd={2*(read_w+0.34)*1u}
-xload5  rbl 0 0 0 sg13_lv_nmos w={read_w*1u} l=0.13u as={read_w*0.34p} ad={read_w*0.34p} ps={2*(read_w+0.34)*1u} pd={2*(read_w+0.34)*1u}
-xload6  rbl 0 0 0 sg13_lv_nmos w={read_w*1u} l=0.13u as={read_w*0.34p} ad={read_w*0.34p} ps={2*(read_w+0.34)*1u} pd={2*(read_w+0.34)*1u}
-xload7  rbl 0 0 0 sg13_lv_nmos w={read_w*1u} l=0.13u as={read_w*0.34p} ad={read_w*0.34p} ps={2*(read_w+0.34)*1u} pd={2*(read_w+0.34)*1u}
-xload8  rbl 0 0 0 sg13_lv_nmos w={read_w*1u} l=0.13u as={read_w*0.34p} ad={read_w*0.34p} ps={2*(read_w+0.34)*1u} pd={2*(read_w+0.34)*1u}
-xload9  rbl 0 0 0 sg13_lv_nmos w={read_w*1u} l=0.13u as={read_w*0.34p} ad={read_w*0.34p} ps={2*(read_w+0.34)*1u} pd={2*(read_w+0.34)*1u}
-xload10 rbl 0 0 0 sg13_lv_nmos w={read_w*1u} l=0.13u as={read_w*0.34p} ad={read_w*0.34p} ps={2*(read_w+0.34)*1u} pd={2*(read_w+0.34)*1u}
-xload11 rbl 0 0 0 sg13_lv_nmos w={read_w*1u} l=0.13u as={read_w*0.34p} ad={read_w*0.34p} ps={2*(read_w+0.34)*1u} pd={2*(read_w+0.34)*1u}
-xload12 rbl 0 0 0 sg13_lv_nmos w={read_w*1u} l=0.13u as={read_w*0.34p} ad={read_w*0.34p} ps={2*(read_w+0.34)*1u} pd={2*(read_w+0.34)*1u}
-xload13 rbl 0 0 0 sg13_lv_nmos w={read_w*1u} l=0.13u as={read_w*0.34p} ad={read_w*0.34p} ps={2*(read_w+0.34)*1u} pd={2*(read_w+0.34)*1u}
-xload14 rbl 0 0 0 sg13_lv_nmos w={read_w*1u} l=0.13u as={read_w*0.34p} ad={read_w*0.34p} ps={2*(read_w+0.34)*1u} pd={2*(read_w+0.34)*1u}
-xload15 rbl 0 0 0 sg13_lv_nmos w={read_w*1u} l=0.13u as={read_w*0.34p} ad={read_w*0.34p} ps={2*(read_w+0.34)*1u} pd={2*(read_w+0.34)*1u}
-crbl    rbl 0 8.5f
-xsense  rbl 0 dp_dout vdd 0 alyra_sense_dp
 
 * trip of the sense inverter, input tied to output
 * Under mismatch samples this probe draws its own offset, so trip_v then
@@ -55,7 +45,7 @@ cdone   done 0 10f
 .meas tran trip_v         find v(trip) at=0.9n
 .meas tran rwl_at         when v(rwl)={vdd/2} rise=1
 .meas tran replica_at     when v(rwl_replica)={vdd/2} rise=1
-.meas tran rbl_at         when v(rbl)=v(trip) fall=1
+.meas tran rbl_at         when v(xcol.rbl)=v(trip) fall=1
 .meas tran replica_rbl_at when v(xdut.rbl)=v(trip) fall=1
 .meas tran done_at        when v(done)={vdd/2} rise=1
 
