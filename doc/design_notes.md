@@ -24,6 +24,17 @@ Each entry is a design failure met on the way, with its cause and the fix that t
 ## 4. Benches
 
 1. The project's xschem symbols were reported missing when the kit's xschemrc was sourced from the project's rc file, because the kit's rc resets the library path. The project rc sets XSCHEM_USER_LIBRARY_PATH before sourcing it, and the Makefile rejects a netlist that names a missing symbol.
-3. The sense trip of the -4 sigma inverter in the proc_timing bench first came out above the nominal trip (0.606 against 0.580 V at tt), because the NMOS offset source had the sign of a weaker device. A lower trip needs a stronger NMOS and a weaker PMOS, so both gates now sit above the input by their offsets (0.488 V).
-2. The whole-macro benches took about 55 s of one core for each 10 ns cycle with reltol 1e-4 and the default solver, which puts the 64-cycle pattern at an hour. KLU and reltol 1e-3 bring it to about 20 s a cycle.
+2. The sense trip of the -4 sigma inverter in the proc_timing bench first came out above the nominal trip (0.606 against 0.580 V at tt), because the NMOS offset source had the sign of a weaker device. A lower trip needs a stronger NMOS and a weaker PMOS, so both gates now sit above the input by their offsets (0.488 V).
+3. The whole-macro benches took about 55 s of one core for each 10 ns cycle with reltol 1e-4 and the default solver, which puts the 64-cycle pattern at an hour. KLU and reltol 1e-3 bring it to about 20 s a cycle.
 4. With reltol 2e-3 and a 500 ps step ceiling, the 72-cycle pattern passed at all five corners in about 18 minutes a run, but its stretch run at ss, 0.96 V and 0 C stopped with 'timestep too small' at 261 ns on dp_dout0. The stretch point is not measured in this release and stands in signoff/pending.
+
+## 5. Drawn column
+
+1. Magic moved a contact cut drawn half a grid step off the 0.01 um grid out of its enclosure, and the kit deck reported Cnt.c. Every cut edge is now drawn on the grid.
+2. The bit cell's vss was open when the cell was extracted alone, because its pieces met only through the column. A Metal3 strap along the cell's top edge now joins them, and it joins the columns side by side as well.
+3. A rerun of the drawing script read the previous run's .mag files and kept stale geometry. The Makefile removes the cell and column views before Magic runs.
+4. The first drawing of the write driver's inverter missed contacts, Metal2 line ends lacked their end enclosure (M2.c1), and a few small Metal1 landing pads broke M1.d. Each was redrawn to the rule.
+5. The well of the rbl precharge device broke an N-well rule (NW.c) near the top row. It now keeps 0.31 um from the top row's rbl contact and touches the array's well.
+6. The vss backbone at the top of the column was open between the cells and the periphery, which LVS showed as two vss nets. One Metal1 run now joins them.
+7. The first drawing put 21.6 fF on rbl, most of it sidewall coupling to the vss shields on both sides, against the 8.5 fF estimated for the schematic. The cell was widened to 6.0 um, leaving 0.51 and 0.75 um between rbl and its shields, which gave 12.1 fF (signoff extract of signoff/alyra_column.toml).
+8. With the extracted 12.1 fF on rbl and the replica still at its typed-in 8.5 fF, the replica would finish early against the real column. The replica's load is now written by the build from the column's extraction (alyra/replica_load.py), and replica_margin compares the replica with the extracted column's rbl and a -4 sigma stack hung on it: 2.05 at ss and -40 C (replica bench, extracted column).
