@@ -31,7 +31,7 @@ ad=0.102p
 ps=1.28u
 pd=1.28u
 }
-C {lab_pin.sym} -140 -50 0 0 {name=l5 lab=done}
+C {lab_pin.sym} -140 -50 0 0 {name=l5 lab=sensed_b}
 C {lab_pin.sym} -180 -20 0 0 {name=l6 lab=rbl}
 C {lab_pin.sym} -140 10 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} -140 -20 0 0 {name=l8 lab=vdd}
@@ -43,7 +43,7 @@ ad=0.051p
 ps=0.98u
 pd=0.98u
 }
-C {lab_pin.sym} -140 50 0 0 {name=l9 lab=done}
+C {lab_pin.sym} -140 50 0 0 {name=l9 lab=sensed_b}
 C {lab_pin.sym} -180 80 0 0 {name=l10 lab=rbl}
 C {lab_pin.sym} -140 110 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} -140 80 0 0 {name=l12 lab=vss}
@@ -335,3 +335,54 @@ C {ipin.sym} -520 -230 0 0 {name=p2 lab=pre_d_b}
 C {opin.sym} -520 -200 0 0 {name=p3 lab=done}
 C {iopin.sym} -520 -170 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -520 -140 0 0 {name=p5 lab=vss}
+T {done buffer} -240 200 0 0 0.3 0.3 {}
+T {two stages unload the sense inverter} -240 240 0 0 0.2 0.2 {}
+T {and sharpen the slow done edge} -240 260 0 0 0.2 0.2 {}
+C {alyra_pmos.sym} -160 320 0 0 {name=M26
+w=0.3u
+l=0.13u
+as=0.102p
+ad=0.102p
+ps=1.28u
+pd=1.28u
+}
+C {lab_pin.sym} -140 290 0 0 {name=l200 lab=sensed}
+C {lab_pin.sym} -180 320 0 0 {name=l201 lab=sensed_b}
+C {lab_pin.sym} -140 350 0 0 {name=l202 lab=vdd}
+C {lab_pin.sym} -140 320 0 0 {name=l203 lab=vdd}
+C {alyra_nmos.sym} -160 420 0 0 {name=M27
+w=0.15u
+l=0.13u
+as=0.051p
+ad=0.051p
+ps=0.98u
+pd=0.98u
+}
+C {lab_pin.sym} -140 390 0 0 {name=l204 lab=sensed}
+C {lab_pin.sym} -180 420 0 0 {name=l205 lab=sensed_b}
+C {lab_pin.sym} -140 450 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} -140 420 0 0 {name=l207 lab=vss}
+C {alyra_pmos.sym} -160 520 0 0 {name=M28
+w=1.2u
+l=0.13u
+as=0.408p
+ad=0.408p
+ps=3.08u
+pd=3.08u
+}
+C {lab_pin.sym} -140 490 0 0 {name=l208 lab=done}
+C {lab_pin.sym} -180 520 0 0 {name=l209 lab=sensed}
+C {lab_pin.sym} -140 550 0 0 {name=l210 lab=vdd}
+C {lab_pin.sym} -140 520 0 0 {name=l211 lab=vdd}
+C {alyra_nmos.sym} -160 620 0 0 {name=M29
+w=0.6u
+l=0.13u
+as=0.204p
+ad=0.204p
+ps=1.88u
+pd=1.88u
+}
+C {lab_pin.sym} -140 590 0 0 {name=l212 lab=done}
+C {lab_pin.sym} -180 620 0 0 {name=l213 lab=sensed}
+C {lab_pin.sym} -140 650 0 0 {name=l214 lab=vss}
+C {lab_pin.sym} -140 620 0 0 {name=l215 lab=vss}

@@ -38,3 +38,19 @@ Each entry is a design failure met on the way, with its cause and the fix that t
 6. The vss backbone at the top of the column was open between the cells and the periphery, which LVS showed as two vss nets. One Metal1 run now joins them.
 7. The first drawing put 21.6 fF on rbl, most of it sidewall coupling to the vss shields on both sides, against the 8.5 fF estimated for the schematic. The cell was widened to 6.0 um, leaving 0.51 and 0.75 um between rbl and its shields, which gave 12.1 fF (signoff extract of signoff/alyra_column.toml).
 8. With the extracted 12.1 fF on rbl and the replica still at its typed-in 8.5 fF, the replica would finish early against the real column. The replica's load is now written by the build from the column's extraction (alyra/replica_load.py), and replica_margin compares the replica with the extracted column's rbl and a -4 sigma stack hung on it: 2.05 at ss and -40 C (replica bench, extracted column).
+
+## 6. Corner crossings
+
+1. The first crossing table gave a read margin of 162 mV at ff, 1.08 V and 105 C, while the locked ff corner gave 97.0 mV at the same point. The samples had been simulated, and the supply, temperature and model corner were right. The script read spec/values.csv into a table keyed by row name, and a row with the 3sigma statistic has two lines there, mean - 3 sigma and then mean + 3 sigma, so the last line won and both cell rows were reported as mean + 3 sigma at every crossing. One schematic run of the locked row shows both ends, 96.99 mV and 161.98 mV (`signoff sim signoff/alyra.toml read_margin --corner ff --schematic`). The script now takes the worst value against the row's limit out of all of the row's values and checks it against the worst that signoff prints. It also checks that every value lies at the crossing's own supply and temperature and is the row's own statistic over its own samples. Where a crossing repeats a point of a locked row, that row is run again at its own corners in the same invocation, and the values must be equal. All 11 such points agree, read_margin at ff_low_hot among them with 105.6669 mV on the extracted cell in both runs. The extracted cell is 8.7 mV better than the 97.0 mV of the schematic cell at that point.
+2. The limit on processor precharge back on was loosened from 5 to 7 ns after the control block gave 5.093 ns at ss, 1.08 V and 105 C, on a working tree with unreleased control changes. The row is back at 5 ns, the time that the block was designed to. On the current control block it gives 4.975 ns at ss_low_hot (control_proc, schematic leaves), which meets the row by 25 ps. This is the thinnest margin of any timing row at the crossings.
+3. The first table was made on the schematic netlists, before the column was drawn, with the replica's typed-in 8.5 fF rbl load. benches/crossings.toml includes signoff/alyra.toml, so signoff now gives every bench that instantiates alyra_cell or alyra_column its extraction. The script reads each run's cells.spice and fails a run in which a drawn cell is simulated from its schematic. It also compares the replica's C1 with the rbl wiring summed from build/extracted/alyra_column.spice (12.127 fF), so a stale replica netlist fails the run. With the extracted column, replica_margin is 2.10 to 2.41 over the crossings.
+4. The first script judged a run by the status that signoff printed and took the figure from the values table only when it was there. A row that was never printed went unnoticed, and a row printed as met with no value was shown as "none" and counted as passing. Every row whose figure belongs to the bench must now be printed, hold a value, and carry a status that agrees with that value, or the run fails and the script exits with status 2.
+
+## 7. Datapath access against the 3 ns stretch
+
+The 3 ns stretch is missed, and every attempt below kept the replica stack and its margin. The slow corner at -40 C splits the 3.60 ns of the best design as follows (access bench at ss, extracted column, `signoff sim signoff/alyra.toml access --corner ss`): 1.16 ns from dp_clk through the clock buffer, the replica register, its predecoder, the window gate and the enable buffer; 0.21 ns along the replica word line; 0.95 ns for the replica stack to pull rbl to half supply and 0.34 ns more for the sense inverter to trip on that slow edge; 0.43 ns through the done buffer and the capture gate and driver; and 0.52 ns from capture to dp_dout inside the column. The replica's 1.3 ns is set by replica_margin (2.05 at ss, against 1.5), which is not traded for speed, so the 3 ns target leaves about 0.4 ns for the rest of the path, which takes 2.3 ns.
+
+1. With the extracted rbl load, the replica's sense inverter drove done, the capture gate and the latch buffer directly, and its slow output edge gave 3.84 ns at ss and -40 C. A two-stage buffer (0.3/0.15 um, then 1.2/0.6 um) now takes done from the inverter, which gives 3.60 ns at -40 C and 3.46 ns at 105 C. replica_margin stays at 2.05.
+2. A larger clock buffer (buf_4), a stronger replica register (dfrbp_2) and a larger enable buffer (buf_8) each loaded the stage before them more than they sped up their own, and the access grew to 3.63 ns. They were not kept.
+3. A larger capture driver (inv_8) loaded the capture gate (o21ai_1) and gave 3.62 ns. It was not kept.
+
