@@ -114,3 +114,12 @@ $(BUILD)/xschem/alyra_replica.spice: xschem/alyra_replica.sch xschem/alyra_nmos.
 	@grep -q '^\*\*\.subckt alyra_replica' $@ || { echo "$@: no subcircuit written"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@: missing symbols"; rm -f $@; exit 1; }
 	$(PYTHON) -m alyra.replica_load $(EXTRACTED) $@ || { rm -f $@; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Block benches at the corner crossings, outside CI
+# -----------------------------------------------------------------------------
+
+.PHONY: crossings
+
+crossings: netlists
+	$(PYTHON) scripts/crossings.py
