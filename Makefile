@@ -49,6 +49,7 @@ requirements:
 
 stimulus:
 	$(PYTHON) scripts/stimulus.py
+	$(PYTHON) -m alyra.kit_inputs --stimulus
 
 sweep: netlists
 	$(PYTHON) scripts/cell_sweep.py

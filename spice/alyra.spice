@@ -33,6 +33,15 @@ xdecoder_dp daddr0 daddr1 daddr2 daddr3 denable
 + vdd vss alyra_row_decoder
 xreplica rwl_replica pre_d_b done vdd vss alyra_replica
 
+* estimated wire loads
+* Each of these lines crosses the twelve columns, about 60 um of Metal2 or Metal3 at
+* 0.18 fF/um. They stand in until the macro is drawn.
+cwire_capture  capture  vss  10.8f
+cwire_pre_d_b  pre_d_b  vss  10.8f
+cwire_pre_p_b  pre_p_b  vss  10.8f
+cwire_read     read     vss  10.8f
+cwire_write    write    vss  10.8f
+
 * columns
 xcolumn0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15

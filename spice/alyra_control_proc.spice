@@ -9,7 +9,9 @@
 + vdd vss
 
 * clock and ties
-xclock       clk         proc_clk                       vdd vss sg13g2_buf_2
+* buf_4 because twenty registers load the clock, and its delay adds to the hold of
+* every input.
+xclock       clk         proc_clk                       vdd vss sg13g2_buf_4
 xtie_high    high                                       vdd vss sg13g2_tiehi
 xtie_data    high_data                                  vdd vss sg13g2_tiehi
 xtie_low     low                                        vdd vss sg13g2_tielo
@@ -30,22 +32,26 @@ xreplica     replica     replica_b   clk  replica_b   high  vdd vss sg13g2_dfrbp
 xreplica_pd  replica     low  unused0  replica_pd  unused2  unused3  vdd vss alyra_predecoder
 creplica_pd  replica_pd  vss  10f
 
-* data registers, clocked on writes only
-xwrite_req   write_req   proc_en  proc_we               vdd vss sg13g2_and2_1
-xclock_gate  data_gclk   clk      write_req             vdd vss sg13g2_lgcp_1
-xclock_data  data_clk    data_gclk                      vdd vss sg13g2_buf_2
-xdin0        din0        din0_b      data_clk  proc_din0   high_data  vdd vss sg13g2_dfrbp_1
-xdin1        din1        din1_b      data_clk  proc_din1   high_data  vdd vss sg13g2_dfrbp_1
-xdin2        din2        din2_b      data_clk  proc_din2   high_data  vdd vss sg13g2_dfrbp_1
-xdin3        din3        din3_b      data_clk  proc_din3   high_data  vdd vss sg13g2_dfrbp_1
-xdin4        din4        din4_b      data_clk  proc_din4   high_data  vdd vss sg13g2_dfrbp_1
-xdin5        din5        din5_b      data_clk  proc_din5   high_data  vdd vss sg13g2_dfrbp_1
-xdin6        din6        din6_b      data_clk  proc_din6   high_data  vdd vss sg13g2_dfrbp_1
-xdin7        din7        din7_b      data_clk  proc_din7   high_data  vdd vss sg13g2_dfrbp_1
-xdin8        din8        din8_b      data_clk  proc_din8   high_data  vdd vss sg13g2_dfrbp_1
-xdin9        din9        din9_b      data_clk  proc_din9   high_data  vdd vss sg13g2_dfrbp_1
-xdin10       din10       din10_b     data_clk  proc_din10  high_data  vdd vss sg13g2_dfrbp_1
-xdin11       din11       din11_b     data_clk  proc_din11  high_data  vdd vss sg13g2_dfrbp_1
+* data registers
+* Each keeps its word through its scan input and takes the ungated clock. A clock
+* gate in front of them adds 0.2 to 0.48 ns, more than a user register's clock to
+* pin, and the next cycle's word is then written.
+* The word loads whenever proc_we is high, so proc_en has one register to meet. A
+* word loaded without proc_en is never written. The buffer keeps the twelve scan
+* enables off the pin.
+xwrite_data  write_data  proc_we                        vdd vss sg13g2_buf_2
+xdin0        din0        din0_b      clk  din0        high_data  proc_din0   write_data vdd vss sg13g2_sdfrbp_1
+xdin1        din1        din1_b      clk  din1        high_data  proc_din1   write_data vdd vss sg13g2_sdfrbp_1
+xdin2        din2        din2_b      clk  din2        high_data  proc_din2   write_data vdd vss sg13g2_sdfrbp_1
+xdin3        din3        din3_b      clk  din3        high_data  proc_din3   write_data vdd vss sg13g2_sdfrbp_1
+xdin4        din4        din4_b      clk  din4        high_data  proc_din4   write_data vdd vss sg13g2_sdfrbp_1
+xdin5        din5        din5_b      clk  din5        high_data  proc_din5   write_data vdd vss sg13g2_sdfrbp_1
+xdin6        din6        din6_b      clk  din6        high_data  proc_din6   write_data vdd vss sg13g2_sdfrbp_1
+xdin7        din7        din7_b      clk  din7        high_data  proc_din7   write_data vdd vss sg13g2_sdfrbp_1
+xdin8        din8        din8_b      clk  din8        high_data  proc_din8   write_data vdd vss sg13g2_sdfrbp_1
+xdin9        din9        din9_b      clk  din9        high_data  proc_din9   write_data vdd vss sg13g2_sdfrbp_1
+xdin10       din10       din10_b     clk  din10       high_data  proc_din10  write_data vdd vss sg13g2_sdfrbp_1
+xdin11       din11       din11_b     clk  din11       high_data  proc_din11  write_data vdd vss sg13g2_sdfrbp_1
 
 * window chain, five cells set the window and two more the precharge tap
 xdelay0      delay0      replica_pd                     vdd vss sg13g2_dlygate4sd3_1

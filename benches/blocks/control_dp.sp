@@ -1,8 +1,9 @@
 * control_dp.sp    datapath control with the replica column, order and power-up
 .include $ROOT/benches/lib/bench_supply.sp
-* The PSP devices add no gmin, so stack nodes left floating at ss and -40 C stall the
-* operating point. A 1 Tohm shunt on every node settles it.
-.option rshunt=1e12
+* The PSP devices add no gmin, so stack nodes left floating at -40 C stall the
+* operating point. A 10 Gohm shunt on every node settles it; 1 Tohm failed at sf
+* once no node was set by hand.
+.option rshunt=1e10
 .include $ROOT/spice/alyra_row_decoder.spice
 .include $ROOT/spice/alyra_control_dp.spice
 
@@ -10,12 +11,18 @@
 vbench vbench 0 {vdd}
 vclk    clk_src    0 pulse(0 {vdd} 1.95n 100p 100p 4.9n 10n)
 vclk_up clk_up_src 0 pulse(0 {vdd} 11.95n 100p 100p 4.9n 10n)
+vearly_a early_a_src 0 pwl(0 0 0.15n 0 0.25n {vdd} 0.35n {vdd} 0.45n 0)
+vearly_c early_c_src 0 pwl(0 0 0.95n 0 1.05n {vdd} 1.45n {vdd} 1.55n 0)
+bclk_a  clk_a_src  0 v=max(v(clk_up_src), v(early_a_src))
+bclk_c  clk_c_src  0 v=max(v(clk_up_src), v(early_c_src))
 vaddr0 addr0_src 0 pwl(0 {vdd} 7n {vdd} 7.1n 0 17n 0 17.1n {vdd} 27n {vdd} 27.1n 0)
 vaddr1 addr1_src 0 pwl(0 {vdd} 7n {vdd} 7.1n 0 17n 0 17.1n {vdd} 27n {vdd} 27.1n 0)
 vaddr2 addr2_src 0 pwl(0 0 7n 0 7.1n {vdd} 27n {vdd} 27.1n 0)
 vaddr3 addr3_src 0 pwl(0 0 7n 0 7.1n {vdd} 17n {vdd} 17.1n 0 27n 0 27.1n {vdd})
 xbclk    dp_clk    clk_src    vbench 0 sg13g2_buf_1
 xbclk_up dp_clk_up clk_up_src vbench 0 sg13g2_buf_1
+xbclk_a  dp_clk_a  clk_a_src  vbench 0 sg13g2_buf_1
+xbclk_c  dp_clk_c  clk_c_src  vbench 0 sg13g2_buf_1
 xbaddr0  dp_addr0 addr0_src vbench 0 sg13g2_buf_1
 xbaddr1  dp_addr1 addr1_src vbench 0 sg13g2_buf_1
 xbaddr2  dp_addr2 addr2_src vbench 0 sg13g2_buf_1
@@ -49,38 +56,40 @@ crwl15 rwl15 0 14f
 ccapture capture 0 26f
 cpre     pre_d_b 0 12f
 
-* idle start: replica register and last read both 0, replica rbl precharged
-.ic v(xdut.xreplica.net5)=0 v(xdut.xreplica.net2)={vdd} v(xdut.xlast.qint)=0 v(xdut.xlast.qint_b)={vdd}
-+ v(xreplica.rbl)={vdd}
+* start
+* Each done is held high for the first 0.5 ns, as a replica rbl at 0 V holds it at
+* power-up. That opens every last-read latch, so each window starts closed whatever
+* state the replica register powers up in, and the switches then leave done to the
+* replica columns.
+.model hold_high sw vt={vdd/2} vh=0.1 ron=100 roff=1e12
+vstart   start 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
+shold    done   vdd start 0 hold_high
+shold_a  done_a vdd start 0 hold_high
+shold_b  done_b vdd start 0 hold_high
+shold_c  done_c vdd start 0 hold_high
 
 * power-up copies, clocked from 12 ns, enable loaded like the decoder
-* last read differs, replica rbl at 0 V
-xup_a dp_clk_up dp_addr0 dp_addr1 dp_addr2 dp_addr3 done_a a0_a a1_a a2_a a3_a
+* last read differs while done is high: a clock edge at 0.2 ns
+xup_a dp_clk_a dp_addr0 dp_addr1 dp_addr2 dp_addr3 done_a a0_a a1_a a2_a a3_a
 + enable_a pre_d_b_a capture_a rwl_replica_a vdd 0 alyra_control_dp
 xreplica_a rwl_replica_a pre_d_b_a done_a vdd 0 alyra_replica
 cenable_a  enable_a  0 30f
 ccapture_a capture_a 0 26f
 cpre_a     pre_d_b_a 0 12f
-.ic v(xup_a.xreplica.net5)=0 v(xup_a.xreplica.net2)={vdd} v(xup_a.xlast.qint)={vdd} v(xup_a.xlast.qint_b)=0
-+ v(xreplica_a.rbl)=0
-* last read agrees, replica rbl at 0 V
+* last read agrees
 xup_b dp_clk_up dp_addr0 dp_addr1 dp_addr2 dp_addr3 done_b a0_b a1_b a2_b a3_b
 + enable_b pre_d_b_b capture_b rwl_replica_b vdd 0 alyra_control_dp
 xreplica_b rwl_replica_b pre_d_b_b done_b vdd 0 alyra_replica
 cenable_b  enable_b  0 30f
 ccapture_b capture_b 0 26f
 cpre_b     pre_d_b_b 0 12f
-.ic v(xup_b.xreplica.net5)=0 v(xup_b.xreplica.net2)={vdd} v(xup_b.xlast.qint)=0 v(xup_b.xlast.qint_b)={vdd}
-+ v(xreplica_b.rbl)=0
-* last read differs, replica rbl at vdd
-xup_c dp_clk_up dp_addr0 dp_addr1 dp_addr2 dp_addr3 done_c a0_c a1_c a2_c a3_c
+* last read differs with the replica rbl precharged: a clock edge at 1 ns
+xup_c dp_clk_c dp_addr0 dp_addr1 dp_addr2 dp_addr3 done_c a0_c a1_c a2_c a3_c
 + enable_c pre_d_b_c capture_c rwl_replica_c vdd 0 alyra_control_dp
 xreplica_c rwl_replica_c pre_d_b_c done_c vdd 0 alyra_replica
 cenable_c  enable_c  0 30f
 ccapture_c capture_c 0 26f
 cpre_c     pre_d_b_c 0 12f
-.ic v(xup_c.xreplica.net5)=0 v(xup_c.xreplica.net2)={vdd} v(xup_c.xlast.qint)={vdd} v(xup_c.xlast.qint_b)=0
-+ v(xreplica_c.rbl)={vdd}
 
 .tran 20p 42n
 .meas tran t0_pre_off trig v(dp_clk) val={vdd/2} rise=1 td=1n targ v(pre_d_b) val={0.9*vdd} rise=1 td=1n
