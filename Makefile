@@ -124,3 +124,15 @@ $(BUILD)/xschem/alyra_replica.spice: xschem/alyra_replica.sch xschem/alyra_nmos.
 
 crossings: netlists
 	$(PYTHON) scripts/crossings.py
+
+# -----------------------------------------------------------------------------
+# Lumped column loads from the column extraction
+# -----------------------------------------------------------------------------
+# The decoder and order benches hang these in place of drawn columns.
+
+COLUMN_LOADS := $(BUILD)/loads/column_loads.spice
+
+netlists: $(COLUMN_LOADS)
+
+$(COLUMN_LOADS): $(EXTRACTED) alyra/column_loads.py alyra/replica_load.py
+	$(PYTHON) -m alyra.column_loads $(EXTRACTED) $@ || { rm -f $@; exit 1; }

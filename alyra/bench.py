@@ -50,15 +50,19 @@ def decoder(time, waves, cycles):
     return {"unselected_wl_peak": checks.unselected_peak(time, waves, cycles)}
 
 
+# The order bench draws column 0 only and lumps the others.
+ORDER_BITS = (0,)
+
+
 def order(time, waves, cycles):
     proc = checks.precharge_gaps(time, waves, cycles, checks.wordline,
                                  lambda cycle: cycle.proc_addr if cycle.proc_en else None, "xdut.pre_p_b")
     dp = checks.precharge_gaps(time, waves, cycles, checks.read_wordline, lambda cycle: cycle.dp_addr, "xdut.pre_d_b")
     return {
         "wl_low_to_precharge_ns": float(min(np.min(proc), np.min(dp))) * 1e9,
-        "output_changes": checks.output_changes(time, waves, cycles),
-        "bitline_droop_mv": checks.read_after_write_droop(time, waves, cycles) * 1e3,
-        "read_errors": len(checks.read_errors(time, waves, cycles)),
+        "output_changes": checks.output_changes(time, waves, cycles, ORDER_BITS),
+        "bitline_droop_mv": checks.read_after_write_droop(time, waves, cycles, ORDER_BITS) * 1e3,
+        "read_errors": len(checks.read_errors(time, waves, cycles, ORDER_BITS)),
     }
 
 

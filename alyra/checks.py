@@ -37,6 +37,13 @@ def supply_level(waves):
     return level
 
 
+def _some(items, what):
+    items = tuple(items)
+    if not items:
+        raise WaveError(f"no {what} to check")
+    return items
+
+
 def _check_length(time, cycles):
     if time[-1] < seq.sample_time(len(cycles) - 1):
         raise WaveError(f"the run ends at {time[-1]:.4g} s, before the last cycle's sample")
@@ -46,13 +53,15 @@ def _check_length(time, cycles):
 # Read checks
 # -----------------------------------------------------------------------------
 
-def read_errors(time, waves, cycles):
-    """Every wrong or undecided output bit at the end of each cycle.
+def read_errors(time, waves, cycles, bits=range(seq.WORD_BITS)):
+    """Every wrong or undecided output bit at the end of each cycle, over the
+    output bits listed in bits.
 
     Returns a list of (cycle, port, bit, expected, seen); seen is None for a
     level between 30% and 70% of vdd.
     """
     _check_length(time, cycles)
+    bits = _some(bits, "output bit")
     vdd = supply_level(waves)
     errors = []
     for index, expected in enumerate(seq.expected_reads(cycles)):
@@ -60,7 +69,7 @@ def read_errors(time, waves, cycles):
         for port, want, name in (("proc", expected[0], proc_dout), ("dp", expected[1], dp_dout)):
             if want is None:
                 continue
-            for bit in range(seq.WORD_BITS):
+            for bit in bits:
                 if not (want.defined >> bit) & 1:
                     continue
                 seen = logic_level(value_at(time, signal(waves, name(bit)), when), vdd)
@@ -206,11 +215,14 @@ def capture_to_precharge(time, waves, cycles):
     return min(gaps)
 
 
-def output_changes(time, waves, cycles):
-    """The most crossings of vdd/2 by one output bit within one cycle."""
+def output_changes(time, waves, cycles, bits=range(seq.WORD_BITS)):
+    """The most crossings of vdd/2 by one output bit within one cycle, over the
+    output bits listed in bits.
+    """
+    bits = _some(bits, "output bit")
     vdd = supply_level(waves)
     most = 0
-    for name in [proc_dout(bit) for bit in range(seq.WORD_BITS)] + [dp_dout(bit) for bit in range(seq.WORD_BITS)]:
+    for name in [proc_dout(bit) for bit in bits] + [dp_dout(bit) for bit in bits]:
         values = signal(waves, name)
         every = np.sort(np.concatenate([crossings(time, values, vdd / 2, "rise"), crossings(time, values, vdd / 2, "fall")]))
         for index in range(1, len(cycles)):
@@ -219,11 +231,12 @@ def output_changes(time, waves, cycles):
     return most
 
 
-def read_after_write_droop(time, waves, cycles, columns=seq.WORD_BITS):
+def read_after_write_droop(time, waves, cycles, columns=range(seq.WORD_BITS)):
     """In each processor read that follows a write of another word, vdd minus the
-    lowest bl or blb of any column between the clock edge and the word line
-    reaching 10% of vdd. Returns the largest, in volts.
+    lowest bl or blb of the listed columns between the clock edge and the word
+    line reaching 10% of vdd. Returns the largest, in volts.
     """
+    columns = _some(columns, "column")
     vdd = supply_level(waves)
     worst = None
     for index in range(1, len(cycles)):
@@ -235,7 +248,7 @@ def read_after_write_droop(time, waves, cycles, columns=seq.WORD_BITS):
         if rise is None:
             raise WaveError(f"cycle {index}: {wordline(cycle.proc_addr)} never rises")
         lowest = min(_lowest(time, signal(waves, f"xdut.xcolumn{column}.{side}"), start, rise)
-                     for column in range(columns) for side in ("bl", "blb"))
+                     for column in columns for side in ("bl", "blb"))
         droop = vdd - lowest
         worst = droop if worst is None else max(worst, droop)
     if worst is None:

@@ -188,3 +188,99 @@ def test_access_bench_prints_figures(tmp_path, capsys):
     assert bench.main(["access", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "dp_access_ns = 2" in out and "dp_access_fastest_ns = 1.5" in out
+
+
+# -----------------------------------------------------------------------------
+# One drawn column
+# -----------------------------------------------------------------------------
+
+def one_column(waves, bit=0):
+    """Only the signals that a bench with one drawn column writes."""
+    kept = {}
+    for name, values in waves.items():
+        if name.startswith(("proc_dout", "dp_dout")) and not name.endswith(f"dout{bit}"):
+            continue
+        if ".xcolumn" in name and f".xcolumn{bit}." not in name:
+            continue
+        kept[name] = values
+    return kept
+
+
+def test_read_errors_of_chosen_bits_only():
+    cycles = seq.order_cycles()
+    time, waves = ideal(cycles)
+    waves = one_column(waves)
+    assert checks.read_errors(time, waves, cycles, (0,)) == []
+    when = seq.sample_time(5)
+    waves["dp_dout0"] = np.where(np.abs(time - when) < 0.2e-9, 1.2 - waves["dp_dout0"], waves["dp_dout0"])
+    assert [error[:3] for error in checks.read_errors(time, waves, cycles, (0,))] == [(5, "dp", 0)]
+
+
+def test_read_errors_need_the_chosen_bit():
+    cycles = seq.order_cycles()
+    time, waves = ideal(cycles)
+    del waves["proc_dout0"]
+    with pytest.raises(WaveError):
+        checks.read_errors(time, waves, cycles, (0,))
+
+
+@pytest.mark.parametrize("check", [checks.read_errors, checks.output_changes])
+def test_no_bits_raise(check):
+    cycles = seq.order_cycles()
+    time, waves = ideal(cycles)
+    with pytest.raises(WaveError):
+        check(time, waves, cycles, ())
+
+
+def test_output_changes_of_chosen_bits_only():
+    cycles = seq.order_cycles()
+    time, waves = ideal(cycles)
+    start = seq.edge_time(5)
+    inside = (time > start + 1e-9) & (time < start + 1.5e-9)
+    waves["dp_dout4"] = np.where(inside, 1.2 - waves["dp_dout4"], waves["dp_dout4"])
+    assert checks.output_changes(time, waves, cycles, (0,)) == 1
+    waves["proc_dout0"] = np.where(inside, 1.2 - waves["proc_dout0"], waves["proc_dout0"])
+    assert checks.output_changes(time, one_column(waves), cycles, (0,)) == 2
+
+
+@pytest.mark.parametrize("first, second", [(0.03, 0.08), (0.08, 0.03)])
+def test_droop_of_one_column_picks_worst_in_either_order(first, second):
+    cycles = seq.order_cycles()
+    time, waves = ideal(cycles)
+    waves = one_column(waves)
+    for index, dip, side in ((2, first, "bl"), (4, second, "blb")):
+        start = seq.edge_time(index)
+        name = f"xdut.xcolumn0.{side}"
+        waves[name] = waves[name] - ramp(time, start + 0.2e-9, 0, dip) + ramp(time, start + 0.6e-9, 0, dip)
+    assert checks.read_after_write_droop(time, waves, cycles, (0,)) == pytest.approx(0.08, abs=1e-6)
+
+
+def test_droop_after_the_word_line_rises_is_not_counted():
+    cycles = seq.order_cycles()
+    time, waves = ideal(cycles)
+    start = seq.edge_time(2)
+    waves["xdut.xcolumn0.bl"] = waves["xdut.xcolumn0.bl"] - ramp(time, start + 1.5e-9, 0, 0.4) + ramp(time, start + 3e-9, 0, 0.4)
+    assert checks.read_after_write_droop(time, one_column(waves), cycles, (0,)) == pytest.approx(0, abs=1e-9)
+
+
+def test_order_bench_prints_figures_of_one_column(tmp_path, capsys):
+    cycles = seq.order_cycles()
+    time, waves = ideal(cycles)
+    start = seq.edge_time(6)
+    waves["xdut.xcolumn0.blb"] = waves["xdut.xcolumn0.blb"] - ramp(time, start + 0.2e-9, 0, 0.012) + ramp(time, start + 0.6e-9, 0, 0.012)
+    write_wrdata(tmp_path / "waves.dat", time, one_column(waves))
+    assert bench.main(["order", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "output_changes = 1" in out and "read_errors = 0" in out
+    assert "bitline_droop_mv = 12" in out
+    # wl below 10% at 3 ns + 45 ps, precharge gate below 90% at 3.6 ns + 5 ps
+    assert "wl_low_to_precharge_ns = 0.56" in out
+
+
+def test_order_bench_fails_without_the_column(tmp_path):
+    cycles = seq.order_cycles()
+    time, waves = ideal(cycles)
+    waves = one_column(waves)
+    del waves["xdut.xcolumn0.bl"]
+    write_wrdata(tmp_path / "waves.dat", time, waves)
+    assert bench.main(["order", str(tmp_path)]) == 1
