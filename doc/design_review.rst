@@ -4,7 +4,8 @@ ALYRA design review
 The plan was reviewed against the specification before design work. Each
 finding below is a failing case that was worked through the plan, with the
 fix that the design carries and the bench that covers it. A second reading of
-the plan added cases 9 to 12.
+the plan added cases 9 to 12, a review of the first cut cases 13 to 17, and
+the drawing of the column cases 19 to 23.
 
 1. Findings
 -----------
@@ -26,8 +27,9 @@ The table lists every finding with its status in this release.
      - NAND3 word-line drivers with an enable. The enable, write and read rise
        only after a replica register, loaded like an address bit, has toggled
        and a replica predecoder has passed it on.
-     - decoder bench, row decoder_glitch at tt, ss and ff; pattern bench in
-       address order at every corner.
+     - decoder bench (both control blocks, row decoders and replica, with the
+       columns lumped from the column's extraction), row decoder_glitch at
+       tt, ss and ff; pattern bench in address order at every corner.
    * - 2. A write enable left over from the previous cycle acts after
        precharge is off, overwriting the read cell.
      - serious
@@ -38,12 +40,17 @@ The table lists every finding with its status in this release.
      - serious
      - The window closes enable, write, read and capture first. A later tap
        turns precharge on after the slowest word line is below 10% of vdd.
-     - order bench, rows precharge_after_wordline and one_output_change at
-       tt, ss and ff; the access bench prints the capture to precharge gap.
+     - order bench (one extracted column, the others lumped), rows
+       precharge_after_wordline and one_output_change at tt, ss and ff; the
+       access bench prints the capture to precharge gap. The planted fault
+       tests/faults/early_precharge.patch, a precharge tap taken from the
+       window end, fails precharge_after_wordline.
    * - 4. The sign-off run does not fit CI.
      - serious
-     - A CPU budget per bench, 64 pattern cycles with the collision reads
-       inside the write cycles, faults aimed at short benches only.
+     - A CPU budget per bench, 72 pattern cycles with the collision reads
+       inside the write cycles, faults aimed at short benches only, and the
+       decoder and order benches run on the control blocks with lumped
+       columns instead of the whole macro.
      - each bench timed once at one corner, with the times and the whole
        run's wall time in doc/datasheet.md.
    * - 5. The access budget does not add up and covers only -40 C.
@@ -56,8 +63,8 @@ The table lists every finding with its status in this release.
      - minor
      - The row reads the cells and their bitlines per bit. The whole macro's
        standby current per bit is to be reported beside it.
-     - leakage bench at ff, 105 C, 1.32 V. The whole-macro idle run is not
-       built yet and stands in signoff/pending.
+     - leakage bench at ff, 105 C, 1.32 V, and the standby bench (whole
+       macro, clocks stopped) printed beside it as macro_standby.
    * - 7. The power budget leaves out the kit cells' internal energy.
      - minor
      - The power bench measures the macro's own supply with every kit cell in
@@ -80,15 +87,18 @@ The table lists every finding with its status in this release.
      - serious
      - The replica stack is six cell-size devices in series, and its rbl must
        reach the sense trip at least 1.5 times later than a column's rbl with
-       its read stack at -4 sigma. Both loads are still the estimate, because
-       the column is not drawn yet.
-     - replica block bench, project row replica_margin at every corner. The
-       same row on the extracted column load comes with the drawn column.
+       its read stack at -4 sigma. Both loads come from the column's
+       extraction (case 16).
+     - replica block bench on the extracted column, project row
+       replica_margin at every corner.
    * - 11. Input setup and hold times are neither stated nor measured.
      - serious
-     - Not fixed yet. Setup and hold of every input are to be stated in the
-       datasheet and measured at every corner.
-     - listed in signoff/pending as input_setup_hold.
+     - Setup and hold of every input are stated in the datasheet and
+       measured at every corner, with kit registers clocked by the waveform
+       recorded at the blocks' own registers.
+     - setup_hold bench, rows input_hold_slack at every corner and
+       input_hold_fast at ff; tests/test_setup_hold.py holds the probes'
+       register wiring equal to the control blocks'.
    * - 12. The datapath's self-timed loop can lock up at power-up.
      - serious
      - The processor window holds no state. The datapath keeps one latch,
@@ -103,10 +113,12 @@ The table lists every finding with its status in this release.
        clock gate and a buffer, 0.20 to 0.48 ns after proc_clk, so a word
        launched by a kit register on proc_clk is taken one cycle late.
      - serious
-     - Not in this release. Every input register is to be clocked from the
-       one buffered, ungated port clock, with a recirculating multiplexer
-       keeping the data word on reads.
-     - listed in signoff/pending as input_setup_hold.
+     - Every input register is clocked from the one buffered, ungated port
+       clock. The data registers are scan registers whose D is their own Q,
+       with proc_din on the scan input selected by the write enable.
+     - kit_inputs bench (8 cycles, every input launched by a kit register
+       on its port clock), row kit_register_inputs at ff and ss: 0 of 132
+       bits wrong, against 66 with the earlier control block at ff.
    * - 14. The pattern checks no bit during its collisions, because every
        colliding write changes every bit.
      - serious
@@ -126,9 +138,12 @@ The table lists every finding with its status in this release.
    * - 16. The replica cannot follow the extracted column, because both
        loads are typed in.
      - serious
-     - Not in this release. The replica load is to be written by the build
-       from the column's extraction.
-     - listed in signoff/pending under column_layout.
+     - The replica stays a schematic, and the build writes its rbl load from
+       the column's extraction (alyra/replica_load.py), so a layout change
+       reaches it at the next build. replica_margin compares the replica with
+       the extracted column's rbl carrying a -4 sigma read stack.
+     - replica bench, row replica_margin at every corner;
+       tests/test_replica_load.py.
    * - 17. Leakage is averaged over stored states.
      - minor
      - The leakage bench holds one column of ones and one of zeros and
@@ -142,3 +157,42 @@ The table lists every finding with its status in this release.
        a column's bitlines, driven by the real control block and decoder.
      - proc_timing bench, project rows write_in_window, write_completes
        and read_in_window at every corner.
+   * - 19. The benches miss loads and set states the design can't hold: no
+       wire on the lines that cross the twelve columns, 0.2 um access gates
+       in the processor sense bench, and a start-up set by .ic on nodes
+       inside kit cells.
+     - minor
+     - 10.8 fF of estimated wire on capture, pre_d_b, pre_p_b, read and
+       write until the macro is drawn, 0.15 um access gates, and a start-up
+       that holds done high through a switch for 0.5 ns.
+     - every macro bench; sense_proc and control_dp block benches;
+       tests/test_periphery.py holds the block benches' wire loads equal to
+       the macro's.
+   * - 20. A block could fail where the specification's ranges cross, between
+       the locked corners.
+     - serious
+     - Each block's shortest bench is run outside CI at eight crossings of
+       process, supply and temperature.
+     - ``make crossings``, table in doc/crossings.md.
+   * - 21. The figures rest on estimated loads until the column is drawn.
+     - serious
+     - The bit column is drawn by layout/alyra_column.tcl under the kit's
+       ordinary rules, and every whole-array bench simulates its
+       extraction. The cell is extracted alone for the margins and
+       leakage.
+     - signoff/alyra_column.toml: DRC, LVS and the column bench at tt, ss
+       and ff; the planted fault tests/faults/short_endcap.patch fails DRC.
+   * - 22. Two kit rules are not judged by the kit's deck as the plan needs
+       them: latch-up tie distance and wide-line spacing between two wide
+       lines.
+     - minor
+     - The project's rule script (alyra/rules.py) measures LU.b and the
+       wide-line spacing rules on the drawn column.
+     - ``make rules`` in CI, with known-answer layouts in
+       tests/test_rules.py.
+   * - 23. The replica's added load slows the datapath access beyond the
+       3 ns stretch.
+     - minor
+     - A two-stage done buffer. The rest of the gap is set by the replica
+       margin, which is not traded.
+     - access bench at ss; three attempts in doc/design_notes.md section 7.

@@ -60,7 +60,7 @@ xdelay2      delay2      delay1                         vdd vss sg13g2_dlygate4s
 xdelay3      delay3      delay2                         vdd vss sg13g2_dlygate4sd3_1
 xdelay4      replica_end delay3                         vdd vss sg13g2_dlygate4sd3_1
 xdelay5      delay5      replica_end                    vdd vss sg13g2_dlygate4sd3_1
-xdelay6      replica_tap delay5                         vdd vss sg13g2_dlygate4sd3_1
+xdelay6      replica_tap delay5                         vdd vss sg13g2_dlygate4sd2_1
 
 * window and its enables
 xwindow      window      replica_pd  replica_end        vdd vss sg13g2_xor2_1

@@ -1,14 +1,14 @@
 * control_dp.sp    datapath control with the replica column, order and power-up
 .include $ROOT/benches/lib/bench_supply.sp
-* The PSP devices add no gmin, so stack nodes left floating at -40 C stall the
-* operating point. A 10 Gohm shunt on every node settles it; 1 Tohm failed at sf
-* once no node was set by hand.
+* Both supplies ramp up in the first 0.1 ns, so that the operating point is the
+* trivial one at 0 V. A fixed supply left the PSP devices, which add no gmin,
+* without an operating point at sf, 1.08 V and 105 C.
 .option rshunt=1e10
 .include $ROOT/spice/alyra_row_decoder.spice
 .include $ROOT/spice/alyra_control_dp.spice
 
 * reads of rows 3, 12, 7 and 8
-vbench vbench 0 {vdd}
+vbench vbench 0 pwl(0 0 0.1n {vdd})
 vclk    clk_src    0 pulse(0 {vdd} 1.95n 100p 100p 4.9n 10n)
 vclk_up clk_up_src 0 pulse(0 {vdd} 11.95n 100p 100p 4.9n 10n)
 vearly_a early_a_src 0 pwl(0 0 0.15n 0 0.25n {vdd} 0.35n {vdd} 0.45n 0)
@@ -29,7 +29,7 @@ xbaddr2  dp_addr2 addr2_src vbench 0 sg13g2_buf_1
 xbaddr3  dp_addr3 addr3_src vbench 0 sg13g2_buf_1
 
 * control, decoder and replica column
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 0.1n {vdd})
 xdut dp_clk dp_addr0 dp_addr1 dp_addr2 dp_addr3 done addr0 addr1 addr2 addr3 enable pre_d_b capture rwl_replica
 + vdd 0 alyra_control_dp
 xdecoder addr0 addr1 addr2 addr3 enable rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd 0 alyra_row_decoder
@@ -92,19 +92,19 @@ ccapture_c capture_c 0 26f
 cpre_c     pre_d_b_c 0 12f
 
 .tran 20p 42n
-.meas tran t0_pre_off trig v(dp_clk) val={vdd/2} rise=1 td=1n targ v(pre_d_b) val={0.9*vdd} rise=1 td=1n
-.meas tran t0_enable_on trig v(dp_clk) val={vdd/2} rise=1 td=1n targ v(enable) val={vdd/2} rise=1 td=1n
-.meas tran t0_rwl_start trig v(dp_clk) val={vdd/2} rise=1 td=1n targ v(rwl3) val={0.1*vdd} rise=1 td=1n
-.meas tran t0_replica_on trig v(dp_clk) val={vdd/2} rise=1 td=1n targ v(rwl_replica) val={0.9*vdd} rise=1 td=1n
-.meas tran t0_done_on trig v(dp_clk) val={vdd/2} rise=1 td=1n targ v(done) val={vdd/2} rise=1 td=1n
-.meas tran t0_capture_on trig v(dp_clk) val={vdd/2} rise=1 td=1n targ v(capture) val={vdd/2} rise=1 td=1n
-.meas tran t0_enable_off trig v(dp_clk) val={vdd/2} rise=1 td=1n targ v(enable) val={vdd/2} fall=1 td=1n
-.meas tran t0_capture_off trig v(dp_clk) val={vdd/2} rise=1 td=1n targ v(capture) val={vdd/2} fall=1 td=1n
-.meas tran t0_rwl_off trig v(dp_clk) val={vdd/2} rise=1 td=1n targ v(rwl3) val={0.1*vdd} fall=1 td=1n
-.meas tran t0_replica_off trig v(dp_clk) val={vdd/2} rise=1 td=1n targ v(rwl_replica) val={0.1*vdd} fall=1 td=1n
-.meas tran t0_pre_on trig v(dp_clk) val={vdd/2} rise=1 td=1n targ v(pre_d_b) val={0.9*vdd} fall=1 td=1n
-.meas tran t0_pre_half trig v(dp_clk) val={vdd/2} rise=1 td=1n targ v(pre_d_b) val={vdd/2} fall=1 td=1n
-.meas tran t0_done_off trig v(dp_clk) val={vdd/2} rise=1 td=1n targ v(done) val={vdd/2} fall=1 td=1n
+.meas tran t0_pre_off trig v(dp_clk) val={vdd/2} rise=1 td=1.9n targ v(pre_d_b) val={0.9*vdd} rise=1 td=1.9n
+.meas tran t0_enable_on trig v(dp_clk) val={vdd/2} rise=1 td=1.9n targ v(enable) val={vdd/2} rise=1 td=1.9n
+.meas tran t0_rwl_start trig v(dp_clk) val={vdd/2} rise=1 td=1.9n targ v(rwl3) val={0.1*vdd} rise=1 td=1.9n
+.meas tran t0_replica_on trig v(dp_clk) val={vdd/2} rise=1 td=1.9n targ v(rwl_replica) val={0.9*vdd} rise=1 td=1.9n
+.meas tran t0_done_on trig v(dp_clk) val={vdd/2} rise=1 td=1.9n targ v(done) val={vdd/2} rise=1 td=1.9n
+.meas tran t0_capture_on trig v(dp_clk) val={vdd/2} rise=1 td=1.9n targ v(capture) val={vdd/2} rise=1 td=1.9n
+.meas tran t0_enable_off trig v(dp_clk) val={vdd/2} rise=1 td=1.9n targ v(enable) val={vdd/2} fall=1 td=1.9n
+.meas tran t0_capture_off trig v(dp_clk) val={vdd/2} rise=1 td=1.9n targ v(capture) val={vdd/2} fall=1 td=1.9n
+.meas tran t0_rwl_off trig v(dp_clk) val={vdd/2} rise=1 td=1.9n targ v(rwl3) val={0.1*vdd} fall=1 td=1.9n
+.meas tran t0_replica_off trig v(dp_clk) val={vdd/2} rise=1 td=1.9n targ v(rwl_replica) val={0.1*vdd} fall=1 td=1.9n
+.meas tran t0_pre_on trig v(dp_clk) val={vdd/2} rise=1 td=1.9n targ v(pre_d_b) val={0.9*vdd} fall=1 td=1.9n
+.meas tran t0_pre_half trig v(dp_clk) val={vdd/2} rise=1 td=1.9n targ v(pre_d_b) val={vdd/2} fall=1 td=1.9n
+.meas tran t0_done_off trig v(dp_clk) val={vdd/2} rise=1 td=1.9n targ v(done) val={vdd/2} fall=1 td=1.9n
 .meas tran t1_pre_off trig v(dp_clk) val={vdd/2} rise=1 td=11n targ v(pre_d_b) val={0.9*vdd} rise=1 td=11n
 .meas tran t1_enable_on trig v(dp_clk) val={vdd/2} rise=1 td=11n targ v(enable) val={vdd/2} rise=1 td=11n
 .meas tran t1_rwl_start trig v(dp_clk) val={vdd/2} rise=1 td=11n targ v(rwl12) val={0.1*vdd} rise=1 td=11n

@@ -49,6 +49,8 @@ Each entry is a design failure met on the way, with its cause and the fix that t
 2. The limit on processor precharge back on was loosened from 5 to 7 ns after the control block gave 5.093 ns at ss, 1.08 V and 105 C, on a working tree with unreleased control changes. The row is back at 5 ns, the time that the block was designed to. On the current control block it gives 4.975 ns at ss_low_hot (control_proc, schematic leaves), which meets the row by 25 ps. This is the thinnest margin of any timing row at the crossings.
 3. The first table was made on the schematic netlists, before the column was drawn, with the replica's typed-in 8.5 fF rbl load. benches/crossings.toml includes signoff/alyra.toml, so signoff now gives every bench that instantiates alyra_cell or alyra_column its extraction. The script reads each run's cells.spice and fails a run in which a drawn cell is simulated from its schematic. It also compares the replica's C1 with the rbl wiring summed from build/extracted/alyra_column.spice (12.127 fF), so a stale replica netlist fails the run. With the extracted column, replica_margin is 2.10 to 2.41 over the crossings.
 4. The first script judged a run by the status that signoff printed and took the figure from the values table only when it was there. A row that was never printed went unnoticed, and a row printed as met with no value was shown as "none" and counted as passing. Every row whose figure belongs to the bench must now be printed, hold a value, and carry a status that agrees with that value, or the run fails and the script exits with status 2.
+5. The first crossing run after the input timing repair gave 5.015 ns for processor precharge back on at ss, 1.08 V and 105 C, against 5 ns, because the one port clock buffer now also drives the twelve data registers and every edge of the window comes later. The last cell of the precharge tap is now a shorter delay cell (dlygate4sd2_1), which gives 4.74 ns there and leaves 0.32 ns between the word line falling below 10% and precharge turning on (control_proc at ss_low_hot, `signoff sim benches/crossings.toml`). The order bench at ff, where that gap is least, gives 0.085 ns against 0.01 (extracted column). The shortest cell (dlygate4sd1_1) gave 4.66 ns but only 0.046 ns at ff, so it was not used.
+6. The control_dp bench found no operating point at sf, 1.08 V and 105 C in the same run, with a 10 Gohm or a 1 Gohm shunt on every node. Both supplies now ramp up in the first 0.1 ns, so the operating point is the trivial one at 0 V and the block powers up as it would in silicon. Its first measured cycle now starts at 1.9 ns, after the block has settled from whatever state it powered up in.
 
 ## 7. Datapath access against the 3 ns stretch
 
@@ -57,4 +59,3 @@ The 3 ns stretch is missed, and every attempt below kept the replica stack and i
 1. With the extracted rbl load, the replica's sense inverter drove done, the capture gate and the latch buffer directly, and its slow output edge gave 3.84 ns at ss and -40 C. A two-stage buffer (0.3/0.15 um, then 1.2/0.6 um) now takes done from the inverter, which gives 3.60 ns at -40 C and 3.46 ns at 105 C. replica_margin stays at 2.05.
 2. A larger clock buffer (buf_4), a stronger replica register (dfrbp_2) and a larger enable buffer (buf_8) each loaded the stage before them more than they sped up their own, and the access grew to 3.63 ns. They were not kept.
 3. A larger capture driver (inv_8) loaded the capture gate (o21ai_1) and gave 3.62 ns. It was not kept.
-
