@@ -1,6 +1,6 @@
 # ALYRA bit cell sizing
 
-The ALYRA bit cell, alyra_cell, is an eight-transistor cell. A six-transistor core with access gates on wl serves the processor port on bl and blb, and a two-transistor read stack serves the datapath port on rbl. The processor port is sized with the sense-current discharge model and the cell-ratio design chart of the colour palette thesis, section 5.6. The read stack drives no current into q or qb, so the single-port chart applies unchanged. The chosen cell has access gates of 0.15/0.13 um and pull-downs of 0.40/0.13 um. Every figure below comes from the schematic netlist of the cell or from the sweep copy described in section 4.
+The ALYRA bit cell, alyra_cell, is an eight-transistor cell. A six-transistor core with access gates on wl serves the processor port on bl and blb, and a two-transistor read stack serves the datapath port on rbl. The processor port is sized with the sense-current discharge model and the cell-ratio design chart of the colour palette thesis, section 5.6. The read stack drives no current into q or qb, so the single-port chart applies unchanged. The chosen cell has access gates of 0.15/0.13 um and pull-downs of 0.50/0.13 um. Every figure below comes from the schematic netlist of the cell or from the sweep copy described in section 4.
 
 ## 1. Cell
 
@@ -21,7 +21,7 @@ The devices are listed below. Every NMOS is at minimum length because the kit's 
 | Device | Drain, gate, source | W/L (um) | Reason |
 |---|---|---|---|
 | M1, M3 | q, qb, vdd and qb, q, vdd | 0.15/0.50 | pull-ups hold the nodes against leakage only, and the long gate keeps the write margin wide and PMOS leakage low |
-| M2, M4 | q, qb, vss and qb, q, vss | 0.40/0.13 | pull-downs, the smallest nominal area on the chart that holds the read margin with room |
+| M2, M4 | q, qb, vss and qb, q, vss | 0.50/0.13 | pull-downs, one grid step wider than the chart's smallest passing point, to move margin from write to read (section 7) |
 | M5, M6 | bl, wl, q and blb, wl, qb | 0.15/0.13 | access gates at minimum width, cell ratio 2.7 |
 | M7 | rbl, rwl, rd | 0.30/0.13 | upper read-stack device |
 | M8 | rd, q, vss | 0.30/0.13 | lower read-stack device, so a stored 1 discharges rbl |
@@ -88,8 +88,8 @@ The results of every point are below. The margins are at their worst corner, whi
 |---|---|---|---|---|---|---|---|---|---|
 | 0.15 | 0.20 | 10.6 | 140 | 0.97 | 0.66 | 68 | 15.2 | 361 | 24.2 |
 | 0.15 | 0.30 | 10.6 | 126 | 1.07 | 0.77 | 90 | 12.7 | 354 | 23.8 |
-| 0.15 (chosen) | 0.40 | 10.6 | 116 | 1.16 | 0.84 | 110 | 11.3 | 345 | 23.3 |
-| 0.15 | 0.50 | 10.6 | 110 | 1.23 | 0.89 | 126 | 10.2 | 337 | 23.4 |
+| 0.15 (first cut) | 0.40 | 10.6 | 116 | 1.16 | 0.84 | 110 | 11.3 | 345 | 23.3 |
+| 0.15 (chosen) | 0.50 | 10.6 | 110 | 1.23 | 0.89 | 126 | 10.2 | 337 | 23.4 |
 | 0.15 | 0.60 | 10.6 | 106 | 1.27 | 0.92 | 139 | 9.4 | 331 | 23.0 |
 | 0.15 | 0.80 | 10.6 | 101 | 1.34 | 0.97 | 158 | 8.2 | 322 | 22.8 |
 | 0.20 | 0.20 | 11.3 | 151 | 0.95 | 0.77 | 83 | 14.4 | 350 | 21.9 |
@@ -116,6 +116,8 @@ Unlike the long-channel cells of the thesis, (W/L)EFF here is at or above (W/L)N
 The cell is the point of smallest nominal area, (W_pd + W_tr) L, whose margins keep mean - 4 sigma above their limits at the worst corner. The extra sigma covers the error of a 10-sample estimate of mean - 3 sigma, which is about 0.8 sigma. The 0.15/0.40 um point meets this with 65 mV for the read margin and 252 mV for the write margin. Of the smaller points, 0.15/0.30 um (39 mV) and 0.20/0.30 um (52 mV) miss it, and the next point that passes, 0.20/0.40 um, costs 9% more area. The 0.15 um access gate also gives the lightest bitline and a faster read than the starting 0.20/0.40 um cell (116 ps against 123 ps).
 
 ## 6. Cell benches
+
+The figures of this section are those of the first cut, with 0.40 um pull-downs. Section 7 gives the settled cell.
 
 The three cell benches run on the schematic netlist build/xschem/alyra_cell.spice through signoff. Each run is one mismatch sample with a fixed seed. benches/read_margin.sp forces q and then qb through 1 ohm from a bench source while the other node hangs on 1e12 ohm, sweeps both curves in one run, and python3 -m alyra.butterfly takes the smaller lobe (snm_mv). benches/write_margin.sp sweeps bl and then blb down in one DC sweep and prints the lower flip voltage (margin_mv). benches/leakage.sp writes half of 16 cells to 0 and half to 1 through their own access gates, idles for 200 ns and averages the cell supply and bitline currents over 20 ns (leakage_per_bit_na).
 
@@ -153,3 +155,19 @@ The run times of one run on one thread are below, with signoff's own start-up in
 | read_margin | 0.30 s | 1.8 s |
 | write_margin | 0.41 s | 1.5 s |
 | leakage | 1.22 s | 1.8 s |
+
+## 7. Settled cell
+
+The first cut's read margin, 77.6 mV at ff and 105 C against 60 mV, was its thinnest margin, and its write margin, 272.8 mV at ss against 100 mV, its widest. A wider pull-down moves margin from write to read, at the cost of leakage through the pull-down that is off. The pull-downs were widened one grid step, from 0.40 to 0.50 um, which raises the chart's mean read margin at its worst corner from 110 to 126 mV and lowers the mean write margin from 345 to 337 mV (10 samples a point). The pull-ups keep their 0.15/0.50 um, because shorter pull-ups had once given 95 mV of write margin at sf.
+
+The settled cell gives the figures below, from 30 samples at every corner. The extracted figures come from the cell's own extraction (layout/alyra_column.tcl, extracted by signoff) in the runs named beside them.
+
+| Row | Limit | Schematic | Extracted | Worst corner | Run |
+|---|---|---|---|---|---|
+| read_margin, mean - 3 sigma | at least 60 mV | 97.0 mV | 105.7 mV | ff, 105 C | `signoff run` of `.ci/run` (schematic, previous release; extracted, this release) |
+| write_margin, mean - 3 sigma | at least 100 mV | 265.3 mV | 275.1 mV | ss, -40 C | as above |
+| write_margin at sf, mean - 3 sigma | at least 100 mV | | 287.4 mV | sf, -40 C | as above |
+| leakage per bit, worst stored state | at most 5 nA | 4.36 nA | 4.35 nA | ff, 1.32 V, 105 C, every cell at 1 | as above |
+
+The read margin falls short of the 90 mV aimed at on the schematic and meets it on the extraction. The step raised the worst-state leakage from 3.97 nA (first cut, every cell at 1) to 4.36 nA. A second step to 0.60 um adds 13 mV to the chart's mean read margin, but at the same rise per step it would take the leakage to about 4.75 nA, above the 4.5 nA allowed for the cell, so it was not taken.
+

@@ -23,13 +23,13 @@ Every figure in this file comes from the one run described below. Each bench ran
 
 | Item | Value |
 |---|---|
-| commit | 1771297 |
-| tree | uncommitted changes in Makefile, alyra/sim_results.py, benches/crossings.toml, doc/crossings.md, scripts/crossings.py |
+| commit | 6b5d4a6 |
+| tree | clean, no uncommitted changes |
 | command | `python3 scripts/crossings.py` |
-| date | Thu Dec 24 17:21:47 UTC 2026 |
+| date | Thu Dec 24 19:58:42 UTC 2026 |
 | signoff sim runs | 116 (879 simulations) |
-| processor time | 47.1 core-minutes, user and system, of these signoff runs and their ngspice |
-| wall time | 24.5 minutes |
+| processor time | 35.4 core-minutes, user and system, of these signoff runs and their ngspice |
+| wall time | 18.5 minutes |
 | column extraction | build/extracted/alyra_column.spice |
 
 The netlists of each bench are listed below. Leaves are the xschem netlists in build/xschem, and every bench that instantiates alyra_column or alyra_cell gets its extraction through signoff. The script fails a run in which a drawn cell is simulated from its schematic.
@@ -65,12 +65,12 @@ The table gives the worst value of every row at every crossing, in the row's uni
 | precharge | precharge_rbl | at most 3 ns | 1.172 | 0.6546 | 0.7101 | 0.5762 | 0.6555 | 0.8071 | 0.8181 | 1.02 |
 | write driver | write_pull_down | at most 1e-09 s | 5.524e-10 | 3.262e-10 | 3.996e-10 | 3.108e-10 | 4.748e-10 | 5.018e-10 | 3.978e-10 | 4.301e-10 |
 | write driver | write_other_bitline | at least 0.97 V | 1.056 | 1.294 | 1.055 | 1.29 | 1.059 | 1.055 | 1.058 | 1.055 |
-| processor sense | sense_proc_set | at most 1 ns | 0.4196 | 0.2435 | 0.2422 | 0.1703 | 0.3344 | 0.2995 | 0.3445 | 0.3309 |
-| processor sense | sense_proc_reset | at most 1 ns | 0.6389 | 0.3491 | 0.3931 | 0.2844 | 0.4755 | 0.4866 | 0.4681 | 0.5053 |
-| processor sense | sense_proc_read_set | at most 1 ns | 0.2514 | 0.1496 | 0.1594 | 0.1141 | 0.2071 | 0.1971 | 0.2063 | 0.2055 |
+| processor sense | sense_proc_set | at most 1 ns | 0.4069 | 0.2389 | 0.2362 | 0.1673 | 0.3237 | 0.2935 | 0.3306 | 0.3207 |
+| processor sense | sense_proc_reset | at most 1 ns | 0.6263 | 0.3445 | 0.3872 | 0.2816 | 0.4648 | 0.4807 | 0.4543 | 0.4953 |
+| processor sense | sense_proc_read_set | at most 1 ns | 0.2514 | 0.1496 | 0.1594 | 0.1142 | 0.2071 | 0.1971 | 0.2063 | 0.2055 |
 | processor sense | sense_proc_read_reset | at most 1 ns | 0.4567 | 0.249 | 0.2979 | 0.219 | 0.3401 | 0.3728 | 0.32 | 0.364 |
 | processor sense | sense_proc_hold_high | at least 0.97 V | 1.08 | 1.32 | 1.08 | 1.32 | 1.08 | 1.08 | 1.08 | 1.08 |
-| processor sense | sense_proc_hold_low | at most 0.108 V | 1.077e-05 | 1.197e-05 | 2.689e-05 | 2.922e-05 | 1.033e-05 | 1.781e-05 | 1.159e-05 | 1.359e-05 |
+| processor sense | sense_proc_hold_low | at most 0.108 V | 1.125e-05 | 1.284e-05 | 2.645e-05 | 2.925e-05 | 1.127e-05 | 1.770e-05 | 1.153e-05 | 1.324e-05 |
 | processor sense | sense_proc_idle_read | at least 0.97 V | 1.078 | 1.317 | 1.077 | 1.317 | 1.078 | 1.077 | 1.078 | 1.077 |
 | datapath sense | sense_dp_capture_one | at most 1 ns | 0.3011 | 0.1774 | 0.1766 | 0.1247 | 0.2289 | 0.2219 | 0.2447 | 0.2385 |
 | datapath sense | sense_dp_capture_zero | at most 1 ns | 0.3448 | 0.2061 | 0.1962 | 0.1406 | 0.2691 | 0.2645 | 0.2626 | 0.2533 |
@@ -84,33 +84,33 @@ The table gives the worst value of every row at every crossing, in the row's uni
 | word-line driver | wordline_fall | at most 1 ns | 0.2904 | 0.1746 | 0.188 | 0.1382 | 0.2275 | 0.2308 | 0.2325 | 0.2364 |
 | word-line driver | read_wordline_rise | at most 1 ns | 0.2714 | 0.1601 | 0.1801 | 0.1315 | 0.2144 | 0.2154 | 0.2205 | 0.2269 |
 | word-line driver | read_wordline_fall | at most 1 ns | 0.2815 | 0.1697 | 0.182 | 0.1341 | 0.2198 | 0.2228 | 0.2261 | 0.2297 |
-| replica column | replica_margin | at least 1.5 | 2.143 | 2.178 | 2.318 | 2.412 | 2.102 | 2.188 | 2.19 | 2.275 |
+| replica column | replica_margin | at least 1.5 | 2.145 | 2.18 | 2.325 | 2.416 | 2.104 | 2.194 | 2.192 | 2.279 |
 | row decoder | row_decoder_glitch | at most 0.1 vdd | 0.01606 | 8.711e-04 | 9.172e-04 | 9.352e-04 | 7.824e-04 | 8.113e-04 | 9.378e-04 | 9.587e-04 |
 | row decoder | row_decoder_select_0 | at least 0.97 V | 1.11 | 1.359 | 1.104 | 1.346 | 1.118 | 1.108 | 1.113 | 1.105 |
 | row decoder | row_decoder_select_7 | at least 0.97 V | 1.11 | 1.358 | 1.104 | 1.346 | 1.118 | 1.108 | 1.113 | 1.105 |
 | row decoder | row_decoder_select_8 | at least 0.97 V | 1.11 | 1.358 | 1.104 | 1.345 | 1.118 | 1.108 | 1.113 | 1.105 |
 | row decoder | row_decoder_select_15 | at least 0.97 V | 1.11 | 1.359 | 1.104 | 1.346 | 1.118 | 1.108 | 1.114 | 1.104 |
 | bit column | column_function | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| processor control | proc_window | at least 1 ns | 2.57 | 1.417 | 1.955 | 1.524 | 1.815 | 2.246 | 1.757 | 2.226 |
-| processor control | proc_precharge_back | at most 5 ns | 4.975 | 2.825 | 3.531 | 2.695 | 3.572 | 4.15 | 3.618 | 4.217 |
-| processor control | proc_precharge_off_first | at least 0.01 ns | 0.4826 | 0.2837 | 0.3018 | 0.2111 | 0.3942 | 0.3771 | 0.3967 | 0.3843 |
-| processor control | proc_precharge_after_wordline | at least 0.01 ns | 0.5999 | 0.3131 | 0.503 | 0.4067 | 0.3796 | 0.5499 | 0.3667 | 0.5487 |
-| processor control | proc_enable_before_precharge | at least 0.01 ns | 0.9515 | 0.5221 | 0.7297 | 0.5725 | 0.6561 | 0.8317 | 0.6428 | 0.8313 |
-| processor control | proc_data_registers | at most 0.108 V | 2.442e-07 | 8.786e-09 | 9.446e-06 | 9.039e-06 | 1.394e-08 | 4.311e-06 | 9.545e-09 | 2.457e-06 |
-| processor control | proc_idle | at most 0.1 vdd | 2.953e-04 | 3.090e-04 | 3.404e-04 | 3.567e-04 | 3.121e-04 | 3.147e-04 | 3.155e-04 | 3.189e-04 |
+| processor control | proc_window | at least 1 ns | 2.571 | 1.417 | 1.955 | 1.524 | 1.816 | 2.245 | 1.757 | 2.226 |
+| processor control | proc_precharge_back | at most 5 ns | 4.74 | 2.706 | 3.34 | 2.539 | 3.433 | 3.94 | 3.477 | 4.003 |
+| processor control | proc_precharge_off_first | at least 0.01 ns | 0.4834 | 0.2838 | 0.3017 | 0.2112 | 0.3943 | 0.3777 | 0.3966 | 0.3842 |
+| processor control | proc_precharge_after_wordline | at least 0.01 ns | 0.32 | 0.1671 | 0.2754 | 0.2233 | 0.2033 | 0.299 | 0.1896 | 0.2955 |
+| processor control | proc_enable_before_precharge | at least 0.01 ns | 0.6721 | 0.3764 | 0.5017 | 0.3892 | 0.4782 | 0.581 | 0.4651 | 0.5784 |
+| processor control | proc_data_registers | at most 0.108 V | 2.489e-07 | 2.268e-08 | 9.514e-06 | 9.151e-06 | 2.572e-08 | 4.349e-06 | 5.000e-08 | 2.377e-06 |
+| processor control | proc_idle | at most 0.1 vdd | 2.966e-04 | 3.109e-04 | 3.400e-04 | 3.565e-04 | 3.045e-04 | 3.156e-04 | 3.150e-04 | 3.117e-04 |
 | datapath control | dp_power_up | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| datapath control | dp_clock_to_capture | at most 4 ns | 3.163 | 1.797 | 1.937 | 1.355 | 2.571 | 2.466 | 2.497 | 2.452 |
-| datapath control | dp_capture_width | at least 0.3 ns | 1.258 | 0.7296 | 0.8558 | 0.6332 | 0.9469 | 1.025 | 0.9733 | 1.049 |
-| datapath control | dp_precharge_back | at most 7 ns | 4.899 | 2.793 | 3.142 | 2.261 | 3.852 | 3.899 | 3.799 | 3.907 |
-| datapath control | dp_precharge_off_first | at least 0.01 ns | 0.3445 | 0.2047 | 0.2154 | 0.1493 | 0.2802 | 0.263 | 0.2953 | 0.2795 |
-| datapath control | dp_precharge_after_wordline | at least 0.01 ns | 0.9677 | 0.536 | 0.7151 | 0.5545 | 0.6558 | 0.8186 | 0.6785 | 0.842 |
-| datapath control | dp_capture_before_precharge | at least 0.01 ns | 0.4869 | 0.2695 | 0.3525 | 0.274 | 0.3351 | 0.4122 | 0.3336 | 0.413 |
-| datapath control | dp_enable_before_precharge | at least 0.01 ns | 1.303 | 0.7357 | 0.93 | 0.7126 | 0.9189 | 1.086 | 0.9425 | 1.113 |
-| datapath control | dp_done_cleared | at most 10 ns | 5.678 | 3.235 | 3.534 | 2.546 | 4.361 | 4.416 | 4.361 | 4.486 |
+| datapath control | dp_clock_to_capture | at most 4 ns | 2.915 | 1.667 | 1.809 | 1.278 | 2.365 | 2.281 | 2.302 | 2.271 |
+| datapath control | dp_capture_width | at least 0.3 ns | 1.281 | 0.7453 | 0.8719 | 0.6482 | 0.961 | 1.042 | 0.9919 | 1.074 |
+| datapath control | dp_precharge_back | at most 7 ns | 4.67 | 2.683 | 3.033 | 2.198 | 3.663 | 3.734 | 3.629 | 3.752 |
+| datapath control | dp_precharge_off_first | at least 0.01 ns | 0.3474 | 0.2063 | 0.2168 | 0.1507 | 0.2829 | 0.2651 | 0.2965 | 0.2832 |
+| datapath control | dp_precharge_after_wordline | at least 0.01 ns | 0.9682 | 0.536 | 0.7154 | 0.5544 | 0.6556 | 0.8177 | 0.678 | 0.8423 |
+| datapath control | dp_capture_before_precharge | at least 0.01 ns | 0.4873 | 0.2697 | 0.3521 | 0.2736 | 0.335 | 0.4122 | 0.3337 | 0.4118 |
+| datapath control | dp_enable_before_precharge | at least 0.01 ns | 1.304 | 0.7358 | 0.9302 | 0.7122 | 0.9184 | 1.085 | 0.9422 | 1.113 |
+| datapath control | dp_done_cleared | at most 10 ns | 5.483 | 3.144 | 3.443 | 2.497 | 4.2 | 4.262 | 4.231 | 4.358 |
 
 ## 4. Worst case of each block
 
-The worst case of a block is the row and crossing with the least margin as a share of the row's limit. A row whose limit is zero (an error count) is taken only where it is missed or where the block has no other row.
+The worst case of a block is the row and crossing with the least margin as a share of the row's limit. An error count or a pass flag is taken only where it is missed or where the block has no other row.
 
 | Block | Row | Crossing | Value | Limit | Margin |
 |---|---|---|---|---|---|
@@ -121,11 +121,11 @@ The worst case of a block is the row and crossing with the least margin as a sha
 | datapath sense | sense_dp_repeat | fs_low_cold | 1.078 | at least 0.97 V | 0.1084 V |
 | predecoder | predecoder_fall | ss_low_hot | 0.2761 | at most 1 ns | 0.7239 ns |
 | word-line driver | wordline_fall | ss_low_hot | 0.2904 | at most 1 ns | 0.7096 ns |
-| replica column | replica_margin | sf_low_cold | 2.102 | at least 1.5 | 0.6023 |
+| replica column | replica_margin | sf_low_cold | 2.104 | at least 1.5 | 0.6044 |
 | row decoder | row_decoder_select_0 | ff_low_hot | 1.104 | at least 0.97 V | 0.1336 V |
 | bit column | column_function | ss_low_hot | 0 | at most 0 | 0 |
-| processor control | proc_precharge_back | ss_low_hot | 4.975 | at most 5 ns | 0.02465 ns |
-| datapath control | dp_power_up | ss_low_hot | 1 | at least 1 | 0 |
+| processor control | proc_precharge_back | ss_low_hot | 4.74 | at most 5 ns | 0.2599 ns |
+| datapath control | dp_clock_to_capture | ss_low_hot | 2.915 | at most 4 ns | 1.085 ns |
 
 ## 5. Agreement with the locked runs
 
@@ -142,8 +142,8 @@ Where a crossing is a point that a locked row of signoff/alyra.toml already runs
 | write_margin | sf_low_cold | sf corner at 1.08 V and -40 C (its row's vdd = 1.08, temp = -40) | 287.3517 mV | 287.3517 mV |
 | write_margin | fs_low_cold | fs corner at 1.08 V and -40 C (its row's vdd = 1.08, temp = -40) | 373.2975 mV | 373.2975 mV |
 | leakage | ff_high_hot | ff corner at 1.32 V and 105 C (its row's temp = 105) | 4.34744 nA | 4.34744 nA |
-| replica_margin | sf_low_cold | sf corner at 1.08 V and -40 C | 2.10226 | 2.10226 |
-| replica_margin | fs_low_hot | fs corner at 1.08 V and 105 C | 2.27467 | 2.27467 |
+| replica_margin | sf_low_cold | sf corner at 1.08 V and -40 C | 2.10438 | 2.10438 |
+| replica_margin | fs_low_hot | fs corner at 1.08 V and 105 C | 2.27886 | 2.27886 |
 
 ## 6. Misses and failed runs
 

@@ -46,7 +46,7 @@ Each entry is a design failure met on the way, with its cause and the fix that t
 ## 6. Corner crossings
 
 1. The first crossing table gave a read margin of 162 mV at ff, 1.08 V and 105 C, while the locked ff corner gave 97.0 mV at the same point. The samples had been simulated, and the supply, temperature and model corner were right. The script read spec/values.csv into a table keyed by row name, and a row with the 3sigma statistic has two lines there, mean - 3 sigma and then mean + 3 sigma, so the last line won and both cell rows were reported as mean + 3 sigma at every crossing. One schematic run of the locked row shows both ends, 96.99 mV and 161.98 mV (`signoff sim signoff/alyra.toml read_margin --corner ff --schematic`). The script now takes the worst value against the row's limit out of all of the row's values and checks it against the worst that signoff prints. It also checks that every value lies at the crossing's own supply and temperature and is the row's own statistic over its own samples. Where a crossing repeats a point of a locked row, that row is run again at its own corners in the same invocation, and the values must be equal. All 11 such points agree, read_margin at ff_low_hot among them with 105.6669 mV on the extracted cell in both runs. The extracted cell is 8.7 mV better than the 97.0 mV of the schematic cell at that point.
-2. The limit on processor precharge back on was loosened from 5 to 7 ns after the control block gave 5.093 ns at ss, 1.08 V and 105 C, on a working tree with unreleased control changes. The row is back at 5 ns, the time that the block was designed to. On the current control block it gives 4.975 ns at ss_low_hot (control_proc, schematic leaves), which meets the row by 25 ps. This is the thinnest margin of any timing row at the crossings.
+2. The limit on processor precharge back on was loosened from 5 to 7 ns after the control block gave 5.093 ns at ss, 1.08 V and 105 C, on a working tree with unreleased control changes. The row is back at 5 ns, the time that the block was designed to, and item 5 gives how it is met after the input timing repair.
 3. The first table was made on the schematic netlists, before the column was drawn, with the replica's typed-in 8.5 fF rbl load. benches/crossings.toml includes signoff/alyra.toml, so signoff now gives every bench that instantiates alyra_cell or alyra_column its extraction. The script reads each run's cells.spice and fails a run in which a drawn cell is simulated from its schematic. It also compares the replica's C1 with the rbl wiring summed from build/extracted/alyra_column.spice (12.127 fF), so a stale replica netlist fails the run. With the extracted column, replica_margin is 2.10 to 2.41 over the crossings.
 4. The first script judged a run by the status that signoff printed and took the figure from the values table only when it was there. A row that was never printed went unnoticed, and a row printed as met with no value was shown as "none" and counted as passing. Every row whose figure belongs to the bench must now be printed, hold a value, and carry a status that agrees with that value, or the run fails and the script exits with status 2.
 5. The first crossing run after the input timing repair gave 5.015 ns for processor precharge back on at ss, 1.08 V and 105 C, against 5 ns, because the one port clock buffer now also drives the twelve data registers and every edge of the window comes later. The last cell of the precharge tap is now a shorter delay cell (dlygate4sd2_1), which gives 4.74 ns there and leaves 0.32 ns between the word line falling below 10% and precharge turning on (control_proc at ss_low_hot, `signoff sim benches/crossings.toml`). The order bench at ff, where that gap is least, gives 0.085 ns against 0.01 (extracted column). The shortest cell (dlygate4sd1_1) gave 4.66 ns but only 0.046 ns at ff, so it was not used.
