@@ -14,7 +14,7 @@ import numpy as np
 
 from . import checks
 from . import sequences as seq
-from .waves import WaveError, read_wrdata, signal
+from .waves import WaveError, print_figures, read_wrdata, signal
 
 
 def pattern(time, waves, cycles):
@@ -80,8 +80,7 @@ def main(argv):
     except WaveError as error:
         print(f"error: {name}: {error}", file=sys.stderr)
         return 1
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    print_figures(figures)
     return 0
 
 

@@ -17,7 +17,7 @@ import numpy as np
 
 from . import checks
 from . import sequences as seq
-from .waves import WaveError, crossings, read_wrdata, signal
+from .waves import WaveError, crossings, print_figures, read_wrdata, signal
 
 ROOT = Path(__file__).resolve().parent.parent
 STIMULUS = ROOT / "benches" / "stimulus" / "kit_inputs_stimulus.sp"
@@ -113,8 +113,7 @@ def main(argv):
     except WaveError as error:
         print(f"error: kit_inputs: {error}", file=sys.stderr)
         return 1
-    for key, value in result.items():
-        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    print_figures(result)
     return 0
 
 

@@ -21,6 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .checks import supply_level as supply
 from .waves import WaveError, crossings, read_wrdata, signal, value_at
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -73,13 +74,6 @@ def deck_param(text, name):
     if len(found) != 1:
         raise WaveError(f"the deck holds {len(found)} lines '.param {name} = NUMBER', not one")
     return float(found[0])
-
-
-def supply(waves):
-    vdd = float(signal(waves, "vdd")[-1])
-    if not 0.5 < vdd < 2.0:
-        raise WaveError(f"supply of {vdd:.3g} V is not a plausible vdd")
-    return vdd
 
 
 def level(voltage, vdd):

@@ -142,3 +142,9 @@ def logic_level(voltage, vdd):
     if voltage <= 0.3 * vdd:
         return 0
     return None
+
+
+def print_figures(figures):
+    """Each figure as 'name = value', the form that signoff reads."""
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
