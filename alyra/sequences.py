@@ -121,7 +121,7 @@ def power_cycles():
     toggles every cycle.
     """
     cycles = [write(0, 0xAAA, 1), write(1, 0x555, 0)]
-    for index in range(20):
+    for index in range(10):
         row = index // 2 + 2
         word = 0xAAA if row % 2 == 0 else 0x555
         if index % 2 == 0:

@@ -3,6 +3,7 @@
 .include $ROOT/benches/lib/macro_harness.sp
 .include $ROOT/benches/stimulus/kit_inputs_stimulus.sp
 .include $ROOT/spice/alyra.spice
+.include $ROOT/benches/lib/ramp_breakpoints.sp
 
 * kit registers on the bench supply
 * Each register feeds the harness's input buffer and is clocked by its port's clock

@@ -103,7 +103,7 @@ def test_pattern_overwrites_check_unchanged_bits():
 def test_power_toggles_data_on_both_ports():
     cycles = seq.power_cycles()
     expected = seq.expected_reads(cycles)
-    measured = range(2, 22)
+    measured = range(2, 12)
     writes = [cycles[i].proc_din for i in measured if cycles[i].proc_write]
     assert all(a == seq.inverse(b) for a, b in zip(writes, writes[1:]))
     proc = [expected[i][0] for i in measured if cycles[i].proc_read]

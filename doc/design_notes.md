@@ -26,11 +26,13 @@ Each entry is a design failure met on the way, with its cause and the fix that t
 1. The project's xschem symbols were reported missing when the kit's xschemrc was sourced from the project's rc file, because the kit's rc resets the library path. The project rc sets XSCHEM_USER_LIBRARY_PATH before sourcing it, and the Makefile rejects a netlist that names a missing symbol.
 2. The sense trip of the -4 sigma inverter in the proc_timing bench first came out above the nominal trip (0.606 against 0.580 V at tt), because the NMOS offset source had the sign of a weaker device. A lower trip needs a stronger NMOS and a weaker PMOS, so both gates now sit above the input by their offsets (0.488 V).
 3. The whole-macro benches took about 55 s of one core for each 10 ns cycle with reltol 1e-4 and the default solver, which puts the 64-cycle pattern at an hour. KLU and reltol 1e-3 bring it to about 20 s a cycle.
-4. With reltol 2e-3 and a 500 ps step ceiling, the 72-cycle pattern passed at all five corners in about 18 minutes a run, but its stretch run at ss, 0.96 V and 0 C stopped with 'timestep too small' at 261 ns on dp_dout0. The stretch point is not measured in this release and stands in signoff/pending.
+4. With reltol 2e-3 and a 500 ps step ceiling, the 72-cycle pattern passed at all five corners in about 18 minutes a run, but its stretch run at ss, 0.96 V and 0 C stopped with 'timestep too small' at 261 ns on dp_dout0. Item 9 gives the settings that replaced it.
 5. Write data missed hold. The data registers were clocked through sg13g2_lgcp_1 and a buffer, 0.20, 0.31 and 0.48 ns after proc_clk at ff, tt and ss, while a kit register on proc_clk moves a pin 0.15 to 0.37 ns after the edge, so the registers took the next cycle's word: 66 of 132 bits wrong at ff in the kit_inputs run with the earlier control block. The benches had moved every input half a period away from the edge, so none of them saw it. Every input register now takes the one buffered, ungated port clock, and the data registers are sg13g2_sdfrbp_1 with D tied to their own Q and proc_din on the scan input, selected by the registered write enable. The setup_hold bench gives a worst hold of 0.088 ns at ff against a 0.154 ns kit-register launch, and kit_inputs gives 0 of 132 bits wrong at ff and ss (single-corner `signoff sim` runs, schematic control blocks).
 6. The control_dp bench set its start-up with .ic on nodes inside kit cells, which would break silently with a change of the kit's netlists. Each done is now held high by a switch for the first 0.5 ns, as a replica rbl at 0 V holds it at power-up, and two extra copies get a clock edge while it is held, so that both last-read states are reached through the block's own pins. The shunt on every node had to drop from 1 Tohm to 10 Gohm for the operating point to settle at sf.
 7. The decoder and order benches simulated the whole macro and took 5.5 and 2.8 CPU-minutes a corner at tt. They now drive the real control blocks, row decoders and replica (benches/lib/periphery.sp), with the twelve columns lumped from the column's extraction by the build (alyra/column_loads.py), and the order bench keeps one extracted column with the other eleven lumped. They take 2.6 and 1.8 CPU-minutes at tt with the same rows met (decoder_glitch 0.019 vdd, precharge_after_wordline 0.30 ns). A lumped gate load first had its drain and source at vdd, which leaves an NMOS gate load without its channel charge and lightens the word lines, so its drain and source are now tied to its body. A test holds the periphery's wiring and wire loads equal to the macro's.
 8. A window taken from the replica register itself, one net ahead of its predecoder copy, was tried as the planted control fault, but the decoder bench did not catch it: the enable path (gate, AND and buffer) is still slower than the predecoder, so no unselected word line opened (0.0064 of vdd at tt). The planted fault is instead a precharge tap taken from the window end, which the order bench catches (precharge_after_wordline -0.43 ns at tt).
+9. After the input timing repair and the settled cell, three whole-macro runs stopped with 'timestep too small' in a bench input buffer: the pattern at sf (234 ns, proc_din0) and at ss, 0.96 V and 0 C (21 ns, the proc_clk buffer), and kit_inputs at ff during the supply ramp (0.78 ns). The same decks stopped at the same instant with gmin 1e-15, itl4 50 or the sparse solver, and trap integration stopped later in the run. The pattern now keeps the 100 ps step ceiling that its tstep sets, instead of 500 ps, which cost no more time. The ramp breakpoints that the pattern used are now shared (benches/lib/ramp_breakpoints.sp), and kit_inputs at ff passes with them (0 of 132 bits wrong, `signoff sim signoff/alyra.toml kit_inputs --corner ff`).
+10. With the pattern at six points (five corners and the 0.96 V stretch) taking about 24 CPU-minutes each, `.ci/run` came to about 228 core-minutes, above the 200 that a 2-core CI machine allows. The pattern judges function only, so it now runs at reltol 4e-3, which gave 0 bit errors at all six points in 18 to 20 CPU-minutes a run (single ngspice runs of the CI decks). The power bench averages over 10 cycles instead of 20, which moved its figure from 0.37694 to 0.37647 mW at tt in one run that measured both windows.
 
 ## 5. Drawn column
 
