@@ -32,11 +32,23 @@ TRACES = (
 )
 
 
+def run_title(folder):
+    """Corner from the deck's first line, netlist from the cells that it simulated."""
+    first = (folder / "run.sp").read_text().splitlines()[0]
+    if not first.startswith("* run at "):
+        raise SystemExit(f"error: {folder / 'run.sp'} does not start with its corner")
+    corner = ", ".join(first[len("* run at "):].split(", ")[:3])
+    extracted = "alyra_column, extracted" in (folder / "cells.spice").read_text()
+    return f"{'extracted column' if extracted else 'schematic'}, {corner}"
+
+
 def main(argv):
     if len(argv) != 2:
         print(__doc__, file=sys.stderr)
         return 2
-    time, waves = read_wrdata(Path(argv[0]) / "waves.dat")
+    folder = Path(argv[0])
+    title = run_title(folder)
+    time, waves = read_wrdata(folder / "waves.dat")
     start, stop = seq.edge_time(2) - 1e-9, seq.edge_time(4)
     inside = (time >= start) & (time <= stop)
 
@@ -47,7 +59,7 @@ def main(argv):
         axis.set_yticks([])
         axis.grid(alpha=0.3)
     axes[-1].set_xlabel("time from the dp_clk edge of a read of row 6 (ns)")
-    figure.suptitle("Datapath reads of rows 6 and 5, schematic, tt, 1.2 V, -40 C (access bench)", fontsize=10)
+    figure.suptitle(f"Datapath reads of rows 6 and 5, {title} (access bench)", fontsize=10)
     figure.tight_layout()
     figure.savefig(argv[1], dpi=90)
     return 0

@@ -32,7 +32,7 @@ Each entry is a design failure met on the way, with its cause and the fix that t
 7. The decoder and order benches simulated the whole macro and took 5.5 and 2.8 CPU-minutes a corner at tt. They now drive the real control blocks, row decoders and replica (benches/lib/periphery.sp), with the twelve columns lumped from the column's extraction by the build (alyra/column_loads.py), and the order bench keeps one extracted column with the other eleven lumped. They take 2.6 and 1.8 CPU-minutes at tt with the same rows met (decoder_glitch 0.019 vdd, precharge_after_wordline 0.30 ns). A lumped gate load first had its drain and source at vdd, which leaves an NMOS gate load without its channel charge and lightens the word lines, so its drain and source are now tied to its body. A test holds the periphery's wiring and wire loads equal to the macro's.
 8. A window taken from the replica register itself, one net ahead of its predecoder copy, was tried as the planted control fault, but the decoder bench did not catch it: the enable path (gate, AND and buffer) is still slower than the predecoder, so no unselected word line opened (0.0064 of vdd at tt). The planted fault is instead a precharge tap taken from the window end, which the order bench catches (precharge_after_wordline -0.43 ns at tt).
 9. After the input timing repair and the settled cell, three whole-macro runs stopped with 'timestep too small' in a bench input buffer: the pattern at sf (234 ns, proc_din0) and at ss, 0.96 V and 0 C (21 ns, the proc_clk buffer), and kit_inputs at ff during the supply ramp (0.78 ns). The same decks stopped at the same instant with gmin 1e-15, itl4 50 or the sparse solver, and trap integration stopped later in the run. The pattern now keeps the 100 ps step ceiling that its tstep sets, instead of 500 ps, which cost no more time. The ramp breakpoints that the pattern used are now shared (benches/lib/ramp_breakpoints.sp), and kit_inputs at ff passes with them (0 of 132 bits wrong, `signoff sim signoff/alyra.toml kit_inputs --corner ff`).
-10. With the pattern at six points (five corners and the 0.96 V stretch) taking about 24 CPU-minutes each, `.ci/run` came to about 228 core-minutes, above the 200 that a 2-core CI machine allows. The pattern judges function only, so it now runs at reltol 4e-3, which gave 0 bit errors at all six points in 18 to 20 CPU-minutes a run (single ngspice runs of the CI decks). The power bench averages over 10 cycles instead of 20, which moved its figure from 0.37694 to 0.37647 mW at tt in one run that measured both windows.
+10. With the pattern at six points (five corners and the 0.96 V stretch) taking about 24 CPU-minutes each, `.ci/run` came to about 228 core-minutes, above the 200 that a 2-core CI machine allows. The pattern judges function only, so it now runs at reltol 4e-3, which gave 0 bit errors at all six points in 18 to 20 CPU-minutes a run (single ngspice runs of the CI decks). The power bench averages over 10 cycles instead of 20. One run of the old stimulus that measured both windows gave 0.37694 and 0.37647 mW at tt, and the shorter stimulus gives 0.373 mW in the `signoff run` of `.ci/run` at commit c7592b2, where the whole run took 184 core-minutes.
 
 ## 5. Drawn column
 
