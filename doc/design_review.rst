@@ -5,7 +5,8 @@ The plan was reviewed against the specification before design work. Each
 finding below is a failing case that was worked through the plan, with the
 fix that the design carries and the bench that covers it. A second reading of
 the plan added cases 9 to 12, a review of the first cut cases 13 to 17, and
-the drawing of the column cases 19 to 23.
+the drawing of the column cases 19 to 23,
+and the last whole runs before release cases 24 to 28.
 
 1. Findings
 -----------
@@ -196,3 +197,41 @@ The table lists every finding with its status in this release.
      - A two-stage done buffer. The rest of the gap is set by the replica
        margin, which is not traded.
      - access bench at ss; three attempts in doc/design_notes.md section 7.
+   * - 24. The leakage row counts only the cells, so nothing shows what the
+       whole macro draws with its clocks stopped.
+     - minor
+     - The standby bench holds the whole macro at ff, 1.32 V and 105 C with
+       both clocks stopped and prints its current per bit beside leakage.
+     - standby bench, row macro_standby at ff and 105 C (printed, gates
+       nothing).
+   * - 25. The read margin is the thinnest margin and the write margin the
+       widest.
+     - serious
+     - The cell's pull-downs were widened to 0.50 um along the design chart,
+       within the worst-state leakage limit (doc/cell_sizing.md).
+     - read_margin and write_margin at every corner on the extracted cell,
+       leakage with every cell at 1.
+   * - 26. Whole-macro runs stop with 'timestep too small' in a bench input
+       buffer: the pattern at sf and at 0.96 V with a 500 ps step ceiling,
+       and kit_inputs at ff during the supply ramp.
+     - serious
+     - The pattern keeps the 100 ps ceiling of its tstep, and both benches
+       take 50 ps breakpoints through the ramp
+       (benches/lib/ramp_breakpoints.sp).
+     - pattern at every corner and at 0.96 V, kit_register_inputs at ff and
+       ss, all in CI.
+   * - 27. CI runs over the 200 core-minutes that a 2-core machine allows in
+       120 minutes.
+     - serious
+     - Decoder and order benches on the control blocks with lumped columns,
+       words folded into the pattern, the pattern at reltol 4e-3 (0 bit
+       errors at all six points against 2e-3), and power averaged over 10
+       cycles. No row lost a corner, sample or check.
+     - user and system time of ``.ci/run`` on a clean clone, recorded in
+       doc/datasheet.md section 6.
+   * - 28. ``make`` and ``make test`` relied on ``.ci/run`` to install the
+       Python packages.
+     - minor
+     - Both targets depend on a requirements target that installs
+       requirements.txt.
+     - the Makefile; ``.ci/run`` on a clean clone with an empty HOME.
