@@ -136,3 +136,26 @@ netlists: $(COLUMN_LOADS)
 
 $(COLUMN_LOADS): $(EXTRACTED) alyra/column_loads.py alyra/replica_load.py
 	$(PYTHON) -m alyra.column_loads $(EXTRACTED) $@ || { rm -f $@; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Timed model: the long record in Icarus Verilog
+# -----------------------------------------------------------------------------
+# 100,000 processor cycles of random dual-port traffic against the bench's
+# reference array (tests/model/alyra_record_tb.sv). PARAMS names the parameter
+# file, for example a model bench's run folder's alyra_params.svh.
+
+IVERILOG      ?= iverilog
+VVP           ?= vvp
+PARAMS        ?= tests/cases/alyra_params.svh
+RECORD_CYCLES ?= 100000
+RECORD        := $(BUILD)/record
+
+.PHONY: record
+
+record: model/alyra.sv tests/model/alyra_record_tb.sv $(PARAMS)
+	@mkdir -p $(RECORD)
+	cp $(PARAMS) $(RECORD)/alyra_params.svh
+	$(IVERILOG) -g2012 -Wall -I $(RECORD) -o $(RECORD)/alyra_record.vvp model/alyra.sv tests/model/alyra_record_tb.sv
+	@TIMEFORMAT='cpu_s = %U user + %S system, wall %R s'; \
+	time $(VVP) -n $(RECORD)/alyra_record.vvp +cycles=$(RECORD_CYCLES) | tee $(RECORD)/record.log
+	@grep -qx 'cycles = $(RECORD_CYCLES)' $(RECORD)/record.log && grep -qx 'errors = 0' $(RECORD)/record.log
