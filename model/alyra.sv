@@ -2,42 +2,10 @@
 // alyra.sv    timed real-number model of the ALYRA dual-port register file
 // =============================================================================
 //
-// 16 words of 12 bits. A read-write port for the management processor
-// (proc_*) and a read-only port for the lane datapath (dp_*), each timed from
-// its own clock's rising edge (doc/datasheet.md sections 1 and 2). The pins,
-// parameters and behaviour are fixed by the shared interface (section 1).
-//
-// Every access time is the sum of its stage delays, each measured on its own
-// block by the model bench:
-//
-//   datapath access  = T_DP_CLOCK + T_DP_DECODE + T_DP_REPLICA + T_DP_OUTPUT_{RISE,FALL}
-//                      clock and   predecoder,   replica read   capture gate, output
-//                      register    window gate,  and its sense  latch, output load
-//                                  word line     inverter: done
-//                                  driver
-//   processor access = T_PROC_CLOCK + T_PROC_DECODE + T_PROC_SENSE + T_PROC_OUTPUT_{RISE,FALL}
-//                      clock and     predecoder and  bitline        sense latch to
-//                      register      word line       discharge to   the pin
-//                                    driver          the sense trip
-//
-// A processor write stores its word when the word line opens, and its window
-// stays open T_PROC_WINDOW. A datapath read sees the array while its replica
-// word line is up (window open to done). A datapath read of the row that a
-// processor write's window overlaps returns X in the bits that the write
-// changes; every other bit is correct, and so is the next read. Windows are
-// compared on the 1 ps grid, ends included, so windows that touch overlap.
-//
-// Setup and hold: an input that changes within [edge - SETUP, edge + HOLD]
-// (both ends included) turns the register that it feeds to X for that cycle.
-// A negative setup puts the window after the edge, and the register then takes
-// the value that the input has in the window. The hold must be zero or more.
-//
-// Energy: every clock edge adds its cycle's energy to energy_pj when its word
-// line (processor) or replica word line (datapath) opens.
-//
-// Times are real nanoseconds. Each event waits until an absolute time from its
-// edge (wait_until), so an access is the exact sum of its stages, rounded once
-// to the 1 ps time precision.
+// Each event waits for an absolute time from its own clock edge, so an access
+// is the exact sum of its stages, rounded once to the 1 ps precision. Windows
+// are compared on that grid with their ends included, so windows that touch
+// collide.
 
 `timescale 1ns/1ps
 `default_nettype none
