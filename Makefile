@@ -136,3 +136,20 @@ netlists: $(COLUMN_LOADS)
 
 $(COLUMN_LOADS): $(EXTRACTED) alyra/column_loads.py alyra/replica_load.py
 	$(PYTHON) -m alyra.column_loads $(EXTRACTED) $@ || { rm -f $@; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Self-test controller
+# -----------------------------------------------------------------------------
+# bist runs the controller bench on the test parameters of tests/cases, and
+# bist-flow takes the controller through the kit's OpenROAD flow in build/.
+
+.PHONY: bist bist-flow
+
+bist:
+	@mkdir -p $(BUILD)/bist
+	cp tests/cases/bist_params.svh $(BUILD)/bist/alyra_params.svh
+	$(PYTHON) -m alyra.bist $(BUILD)/bist
+
+bist-flow:
+	rm -rf $(BUILD)/bist_flow
+	$(PYTHON) -m alyra.bist_flow $(BUILD)/bist_flow
