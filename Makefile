@@ -159,3 +159,20 @@ record: model/alyra.sv tests/model/alyra_record_tb.sv $(PARAMS)
 	@TIMEFORMAT='cpu_s = %U user + %S system, wall %R s'; \
 	time $(VVP) -n $(RECORD)/alyra_record.vvp +cycles=$(RECORD_CYCLES) | tee $(RECORD)/record.log
 	@grep -qx 'cycles = $(RECORD_CYCLES)' $(RECORD)/record.log && grep -qx 'errors = 0' $(RECORD)/record.log
+
+# -----------------------------------------------------------------------------
+# Self-test controller
+# -----------------------------------------------------------------------------
+# bist runs the controller bench on the test parameters of tests/cases, and
+# bist-flow takes the controller through the kit's OpenROAD flow in build/.
+
+.PHONY: bist bist-flow
+
+bist:
+	@mkdir -p $(BUILD)/bist
+	cp tests/cases/bist_params.svh $(BUILD)/bist/alyra_params.svh
+	$(PYTHON) -m alyra.bist $(BUILD)/bist
+
+bist-flow:
+	rm -rf $(BUILD)/bist_flow
+	$(PYTHON) -m alyra.bist_flow $(BUILD)/bist_flow
