@@ -13,6 +13,7 @@ NETLISTS   := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
+export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: all netlists pattern stimulus test sweep clean requirements
 
