@@ -33,6 +33,7 @@ Each entry is a design failure met on the way, with its cause and the fix that t
 8. A window taken from the replica register itself, one net ahead of its predecoder copy, was tried as the planted control fault, but the decoder bench did not catch it: the enable path (gate, AND and buffer) is still slower than the predecoder, so no unselected word line opened (0.0064 of vdd at tt). The planted fault is instead a precharge tap taken from the window end, which the order bench catches (precharge_after_wordline -0.43 ns at tt).
 9. After the input timing repair and the settled cell, three whole-macro runs stopped with 'timestep too small' in a bench input buffer: the pattern at sf (234 ns, proc_din0) and at ss, 0.96 V and 0 C (21 ns, the proc_clk buffer), and kit_inputs at ff during the supply ramp (0.78 ns). The same decks stopped at the same instant with gmin 1e-15, itl4 50 or the sparse solver, and trap integration stopped later in the run. The pattern now keeps the 100 ps step ceiling that its tstep sets, instead of 500 ps, which cost no more time. The ramp breakpoints that the pattern used are now shared (benches/lib/ramp_breakpoints.sp), and kit_inputs at ff passes with them (0 of 132 bits wrong, `signoff sim signoff/alyra.toml kit_inputs --corner ff`).
 10. With the pattern at six points (five corners and the 0.96 V stretch) taking about 24 CPU-minutes each, `.ci/run` came to about 228 core-minutes, above the 200 that a 2-core CI machine allows. The pattern judges function only, so it now runs at reltol 4e-3, which gave 0 bit errors at all six points in 18 to 20 CPU-minutes a run (single ngspice runs of the CI decks). The power bench averages over 10 cycles instead of 20. One run of the old stimulus that measured both windows gave 0.37694 and 0.37647 mW at tt, and the shorter stimulus gives 0.373 mW in the `signoff run` of `.ci/run` at commit c7592b2, where the whole run took 184 core-minutes.
+11. A clean-clone `.ci/run` of commit 3b46d82, made while other simulations and a placement on eight threads shared the machine, stopped four of five proc_timing runs and one control_dp run at their wall-clock time-outs. Its CPU time (181 core-minutes) was no higher than that of the run alone, so the runs were starved of cores rather than slower. CI runs on a machine of its own, and the figures of section 6 of the datasheet come from such a run.
 
 ## 5. Drawn column
 
@@ -61,3 +62,10 @@ The 3 ns stretch is missed, and every attempt below kept the replica stack and i
 1. With the extracted rbl load, the replica's sense inverter drove done, the capture gate and the latch buffer directly, and its slow output edge gave 3.84 ns at ss and -40 C. A two-stage buffer (0.3/0.15 um, then 1.2/0.6 um) now takes done from the inverter, which gives 3.60 ns at -40 C and 3.46 ns at 105 C. replica_margin stays at 2.05.
 2. A larger clock buffer (buf_4), a stronger replica register (dfrbp_2) and a larger enable buffer (buf_8) each loaded the stage before them more than they sped up their own, and the access grew to 3.63 ns. They were not kept.
 3. A larger capture driver (inv_8) loaded the capture gate (o21ai_1) and gave 3.62 ns. It was not kept.
+
+## 8. Self-test controller and its flow
+
+1. Global placement of the 148-cell controller on eight threads of a loaded machine took about 50 s of wall time and 135 s of CPU time for each placement stage, against 0.2 s on one thread. Both placement stages now run on one thread (flow/place_threads.tcl), and the whole flow takes about 80 s of CPU time.
+2. A `case` on a text variable in the Icarus bench failed at run time with a VVP ERROR line while vvp still exited 0. The bench uses an if/else chain instead, and alyra/bist.py fails a run on any VVP ERROR line or any output on stderr.
+3. The reset test's check word was 18 bits wide against 20 output bits, so an X on done and fail went uncounted. The word is now sized with `$bits` of the outputs.
+4. OpenSTA reports outputs without an output delay only as a warning ("output ports missing set_output_delay"), which the first flow script did not read. Any warning of that check now fails the run.
