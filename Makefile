@@ -126,6 +126,24 @@ crossings: netlists
 	$(PYTHON) scripts/crossings.py
 
 # -----------------------------------------------------------------------------
+# Datasheet curves, outside CI
+# -----------------------------------------------------------------------------
+# The access curves take 18 runs of about 4.5 minutes, two at a time. The
+# butterfly is the nominal cell at the corner of the worst read margin.
+
+BUTTERFLY_RUN := build/curves/butterfly
+
+.PHONY: curves butterfly
+
+curves: netlists
+	$(PYTHON) scripts/access_curves.py --corner ss,tt --jobs 2
+	$(PYTHON) scripts/plot_access_curves.py doc/access_curves.csv doc/access_curves.png
+
+butterfly: netlists
+	signoff sim $(CONFIG) read_margin --corner ff --at vdd=1.08 --at temp=105 --samples 0 -j 1 --out $(BUTTERFLY_RUN)
+	$(PYTHON) scripts/plot_butterfly.py $(BUTTERFLY_RUN)/spec/read_margin/* doc/butterfly.png
+
+# -----------------------------------------------------------------------------
 # Lumped column loads from the column extraction
 # -----------------------------------------------------------------------------
 # The decoder and order benches hang these in place of drawn columns.
