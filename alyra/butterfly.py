@@ -39,8 +39,9 @@ def _rotated(q, qb):
     return v[order], u[order]
 
 
-def lobes(forced_q, forced_qb):
-    """Side of the largest square in each lobe, in volts: (q low lobe, q high lobe).
+def squares(forced_q, forced_qb):
+    """Largest square in each lobe as (q, qb, side) in volts, (q, qb) being its
+    corner nearest the origin: (q low lobe, q high lobe).
 
     forced_q holds (q, qb) with q swept, forced_qb the same with qb swept. A
     lobe that has closed gives the gap between the curves as a negative side.
@@ -53,7 +54,8 @@ def lobes(forced_q, forced_qb):
 
     # diagonal of the square along (1, 1) at each v
     v = np.linspace(low, high, GRID_POINTS)
-    gap = np.interp(v, v_a, u_a) - np.interp(v, v_b, u_b)
+    upper_a, upper_b = np.interp(v, v_a, u_a), np.interp(v, v_b, u_b)
+    gap = upper_a - upper_b
 
     # The lobes meet at the metastable crossing, taken as the crossing nearest
     # the line q = qb. Past each stable point the gap changes sign again, so
@@ -63,8 +65,17 @@ def lobes(forced_q, forced_qb):
         gap[change + 1] == gap[change], 1.0, gap[change + 1] - gap[change])
     middle = crossings[np.argmin(np.abs(crossings))] if len(crossings) else 0.0
 
-    q_low = np.max(gap[v >= middle]) / ROOT2
-    q_high = np.max(-gap[v <= middle]) / ROOT2
+    found = []
+    for side, sign in ((v >= middle, 1.0), (v <= middle, -1.0)):
+        index = np.flatnonzero(side)[np.argmax(sign * gap[side])]
+        corner = min(upper_a[index], upper_b[index])
+        found.append(((corner - v[index]) / ROOT2, (corner + v[index]) / ROOT2, sign * gap[index] / ROOT2))
+    return tuple(found)
+
+
+def lobes(forced_q, forced_qb):
+    """Side of the largest square in each lobe, in volts: (q low lobe, q high lobe)."""
+    (_, _, q_low), (_, _, q_high) = squares(forced_q, forced_qb)
     return q_low, q_high
 
 
