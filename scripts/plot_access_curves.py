@@ -120,7 +120,8 @@ def draw(curves, commit, tree, limit, out):
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, ncol=2, loc="lower left")
     changed = "" if tree == "clean tree" else ", uncommitted changes"
-    axes.set_title(f"Datapath access, access bench, extracted column\nsignoff sim runs at commit {commit}{changed}",
+    axes.set_title(f"Datapath access, access bench, extracted column, schematic control blocks\n"
+                   f"signoff sim runs at commit {commit}{changed}",
                    fontsize=9)
     figure.tight_layout()
     Path(out).parent.mkdir(parents=True, exist_ok=True)
