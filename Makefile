@@ -128,7 +128,7 @@ crossings: netlists
 # -----------------------------------------------------------------------------
 # Datasheet curves, outside CI
 # -----------------------------------------------------------------------------
-# The access curves take 18 runs of about 4.5 minutes, two at a time. The
+# The access curves take 18 runs of about 5 CPU minutes, two at a time. The
 # butterfly is the nominal cell at the corner of the worst read margin.
 
 BUTTERFLY_RUN := build/curves/butterfly
