@@ -131,6 +131,27 @@ def power_cycles():
     return cycles
 
 
+def model_access_cycles():
+    """The first three access cycles, so the third read changes every dp_dout bit."""
+    return access_cycles()[:3]
+
+
+def model_stage_cycles():
+    """Processor writes and reads of opposite words, then an idle edge.
+
+    Rows 5 and 6 take 0x555 and 0xAAA, each read back in the next cycle, so
+    every data register and proc_dout bit toggles as in the power sequence.
+    The datapath reads rows 5 and 6 in turn.
+    """
+    return [
+        write(5, 0x555, 5),
+        read(5, 6, din=0xAAA),
+        write(6, 0xAAA, 5),
+        read(6, 6, din=0x555),
+        Cycle(0, 0, 6, 0x555, 5),
+    ]
+
+
 def decoder_cycles():
     """Every address step n to n+1, 0111 to 1000 and 1111 to 0000 among them."""
     cycles = []
@@ -164,6 +185,8 @@ SEQUENCES = {
     "power": power_cycles,
     "decoder": decoder_cycles,
     "order": order_cycles,
+    "model_access": model_access_cycles,
+    "model_stages": model_stage_cycles,
 }
 
 
