@@ -18,10 +18,10 @@ set macro_hold_ns        0.209
 set start_launch_max_ns  2.0
 set output_load_pf       0.010
 
-# Placeholders until the model bench's figures are entered: the macro's clock
-# to proc_dout at the slow corner, late and early.
-set dout_launch_max_ns   4.5
-set dout_launch_min_ns   1.0
+# The macro's proc_clk to proc_dout, the sum of the model bench's processor
+# stages at ss (late, a falling bit) and at ff (early, a rising bit)
+set dout_launch_max_ns   3.189
+set dout_launch_min_ns   1.140
 
 # -----------------------------------------------------------------------------
 # Clock
