@@ -1,5 +1,7 @@
 * decoder.sp    unselected word lines over address steps
 .include $ROOT/benches/lib/macro_options.sp
+* reltol 2e-3 runs 1.25 times faster and moved the worst peak by under 0.001 vdd
+.option reltol=2e-3
 .include $ROOT/benches/lib/input_harness.sp
 .include $ROOT/benches/stimulus/decoder_stimulus.sp
 .include $ROOT/benches/lib/periphery.sp

@@ -1,5 +1,7 @@
 * kit_inputs.sp    inputs launched by kit registers on the port clocks
 .include $ROOT/benches/lib/macro_options.sp
+* Function only, so the pattern's reltol
+.option reltol=4e-3
 .include $ROOT/benches/lib/macro_harness.sp
 .include $ROOT/benches/stimulus/kit_inputs_stimulus.sp
 .include $ROOT/spice/alyra.spice

@@ -1,5 +1,7 @@
 * control_dp.sp    datapath control with the replica column, order and power-up
 .include $ROOT/benches/lib/bench_supply.sp
+* reltol 1e-3 halves the run and moves each edge by under 15 ps at tt
+.option reltol=1e-3
 * Both supplies ramp up in the first 0.1 ns, so that the operating point is the
 * trivial one at 0 V. A fixed supply left the PSP devices, which add no gmin,
 * without an operating point at sf, 1.08 V and 105 C.

@@ -34,6 +34,7 @@ Each entry is a design failure met on the way, with its cause and the fix that t
 9. After the input timing repair and the settled cell, three whole-macro runs stopped with 'timestep too small' in a bench input buffer: the pattern at sf (234 ns, proc_din0) and at ss, 0.96 V and 0 C (21 ns, the proc_clk buffer), and kit_inputs at ff during the supply ramp (0.78 ns). The same decks stopped at the same instant with gmin 1e-15, itl4 50 or the sparse solver, and trap integration stopped later in the run. The pattern now keeps the 100 ps step ceiling that its tstep sets, instead of 500 ps, which cost no more time. The ramp breakpoints that the pattern used are now shared (benches/lib/ramp_breakpoints.sp), and kit_inputs at ff passes with them (0 of 132 bits wrong, `signoff sim signoff/alyra.toml kit_inputs --corner ff`).
 10. With the pattern at six points (five corners and the 0.96 V stretch) taking about 24 CPU-minutes each, `.ci/run` came to about 228 core-minutes, above the 200 that a 2-core CI machine allows. The pattern judges function only, so it now runs at reltol 4e-3, which gave 0 bit errors at all six points in 18 to 20 CPU-minutes a run (single ngspice runs of the CI decks). The power bench averages over 10 cycles instead of 20. One run of the old stimulus that measured both windows gave 0.37694 and 0.37647 mW at tt, and the shorter stimulus gives 0.373 mW in the `signoff run` of `.ci/run` at commit c7592b2, where the whole run took 184 core-minutes.
 11. A clean-clone `.ci/run` of commit 3b46d82, made while other simulations and a placement on eight threads shared the machine, stopped four of five proc_timing runs and one control_dp run at their wall-clock time-outs. Its CPU time (181 core-minutes) was no higher than that of the run alone, so the runs were starved of cores rather than slower. CI runs on a machine of its own, and the figures of section 6 of the datasheet come from such a run.
+12. The timed model, its power runs and the self-test add about 19 core-minutes to `.ci/run`, which would bring it to about 203. Three benches were run at looser solver tolerances against their CI settings, both at once under the same load: control_dp at reltol 1e-3 instead of 1e-4 took 60 s against 116 s at tt, every edge within 15 ps and dp_power_up met at tt, ss and ff; decoder at 2e-3 instead of 1e-3 took 149 s against 187 s at tt, with decoder_glitch 0.0190, 0.0152 and 0.0210 vdd at tt, ss and ff against 0.0189, 0.0163 and 0.0216; kit_inputs, which judges function only, at the pattern's 4e-3 took 196 s against 259 s at ff, with 0 of 132 bits wrong at ff and ss. All three were kept. The order bench at 2e-3 gained 10% and moved precharge_after_wordline by 4.5 ps at ss, and proc_timing at 1e-3 gained 10%, so both keep their settings. Dropping KLU made the decoder bench slower (173 s against 144 s at tt), and a 50 ps step instead of 20 ps gained 7% on control_dp.
 
 ## 5. Drawn column
 
