@@ -69,43 +69,45 @@ def read(row, dp_addr, din=0):
 
 # Rows whose addresses take every bit both ways, and words whose twelve column
 # signatures over these rows are distinct, so crossed rows or columns read
-# wrong. Each word changes five to seven bits of the inverse checkerboard.
+# wrong. Each word changes five to seven bits of the checkerboard.
 OVERWRITE_ROWS = (5, 10, 3, 12)
 OVERWRITE_WORDS = (0xAD0, 0x1CE, 0x43C, 0xC87)
 
 
 def pattern_cycles():
-    """Checkerboard, inverse and partial overwrites on both ports, 72 cycles.
+    """Checkerboard, inverse and partial overwrites on both ports, 68 cycles.
 
     Writes of the checkerboard are read back by the datapath in the next
     cycle. Inverse writes collide with a datapath read of the same row on even
-    rows, and the next cycle reads that row again. The last eight cycles
-    overwrite four rows with distinct words during a datapath read of the
-    same row, so the bits that the write leaves unchanged are checked, and
-    both ports read the new word in the next cycle.
+    rows, and the next cycle reads that row again. The four overwrite rows
+    take their inverse in two writes, each during a datapath read of the same
+    row: a distinct word first, then the inverse. The first read checks the
+    bits that the distinct word leaves unchanged, and the second the bits
+    that it changed, so every bit of it is read.
     """
+    overwrites = dict(zip(OVERWRITE_ROWS, OVERWRITE_WORDS))
     cycles = []
     for row in range(WORDS):
         cycles.append(write(row, checkerboard(row), (row - 1) % WORDS))
     for row in range(WORDS):
         cycles.append(read(row, row, din=checkerboard(row)))
     for row in range(WORDS):
-        cycles.append(write(row, inverse(checkerboard(row)), row if row % 2 == 0 else row - 1))
+        if row in overwrites:
+            cycles.append(write(row, overwrites[row], row))
+            cycles.append(write(row, inverse(checkerboard(row)), row))
+        else:
+            cycles.append(write(row, inverse(checkerboard(row)), row if row % 2 == 0 else row - 1))
     for row in range(WORDS):
         cycles.append(read(row, row, din=checkerboard(row)))
-    for row, word in zip(OVERWRITE_ROWS, OVERWRITE_WORDS):
-        cycles.append(write(row, word, row))
-        cycles.append(read(row, row, din=inverse(word)))
     return cycles
 
 
 def access_cycles():
-    """Two rows of opposite words, then datapath reads alternating between them."""
+    """Two rows of opposite words, then datapath reads of each in turn, so every
+    dp_dout bit rises and falls once."""
     return [
         write(5, 0x555, 0),
         write(6, 0xAAA, 5),
-        read(0, 6),
-        read(0, 5),
         read(0, 6),
         read(0, 5),
     ]

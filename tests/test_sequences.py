@@ -9,9 +9,9 @@ from alyra import sequences as seq
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def test_pattern_is_72_cycles_in_address_order():
+def test_pattern_is_68_cycles_in_address_order():
     cycles = seq.pattern_cycles()
-    assert len(cycles) == 72
+    assert len(cycles) == 68
     assert [c.proc_addr for c in cycles[:16]] == list(range(16))
     assert all(c.proc_write for c in cycles[:16]) and all(c.proc_read for c in cycles[16:32])
 
@@ -44,7 +44,8 @@ def test_pattern_checks_collisions_and_next_reads():
     assert len(collisions) >= 8
     for index in collisions[1:]:
         following = expected[index + 1][1]
-        if cycles[index + 1].dp_addr == cycles[index].proc_addr:
+        after = cycles[index + 1]
+        if after.dp_addr == cycles[index].proc_addr and not (after.proc_write and after.proc_addr == after.dp_addr):
             assert following.word == cycles[index].proc_din and following.defined == seq.MASK
 
 
@@ -87,17 +88,22 @@ def test_overwrite_words_tell_rows_and_columns_apart():
         assert {(row >> bit) & 1 for row in rows} == {0, 1}
 
 
-def test_pattern_overwrites_check_unchanged_bits():
+def test_pattern_overwrites_check_every_bit_of_the_distinct_word():
     cycles = seq.pattern_cycles()
     expected = seq.expected_reads(cycles)
-    partial = [i for i, c in enumerate(cycles) if c.proc_write and c.proc_addr == c.dp_addr and i >= 64]
-    assert len(partial) == 4
+    partial = [i for i, c in enumerate(cycles) if c.proc_write and c.proc_din in seq.OVERWRITE_WORDS]
+    assert [cycles[i].proc_addr for i in partial] == sorted(seq.OVERWRITE_ROWS)
     for index in partial:
-        dp = expected[index][1]
-        assert 3 <= bin(dp.defined).count("1") <= 9
-        assert expected[index + 1][1].word == cycles[index].proc_din
-        assert expected[index + 1][0].word == cycles[index].proc_din
-        assert expected[index + 1][0].defined == seq.MASK
+        row, word = cycles[index].proc_addr, cycles[index].proc_din
+        first, second = expected[index][1], expected[index + 1][1]
+        assert cycles[index].dp_addr == row and cycles[index + 1].dp_addr == row
+        assert cycles[index + 1].proc_din == seq.inverse(seq.checkerboard(row))
+        assert 3 <= bin(first.defined).count("1") <= 9
+        assert first.word == seq.checkerboard(row) and second.word == word
+        assert first.defined | second.defined == seq.MASK
+        assert first.defined & second.defined == 0
+        reads = [i for i in range(index + 2, len(cycles)) if cycles[i].proc_read and cycles[i].proc_addr == row]
+        assert expected[reads[0]][0].word == seq.inverse(seq.checkerboard(row))
 
 
 def test_power_toggles_data_on_both_ports():
