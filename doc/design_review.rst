@@ -48,7 +48,7 @@ The table lists every finding with its status in this release.
        window end, fails precharge_after_wordline.
    * - 4. The sign-off run does not fit CI.
      - serious
-     - A CPU budget per bench, 72 pattern cycles with the collision reads
+     - A CPU budget per bench, 68 pattern cycles with the collision reads
        inside the write cycles, faults aimed at short benches only, and the
        decoder and order benches run on the control blocks with lumped
        columns instead of the whole macro.
@@ -78,10 +78,11 @@ The table lists every finding with its status in this release.
        write-margin limit.
    * - 9. The pattern uses two words, so crossed data bits or rows pass.
      - serious
-     - The pattern's last eight cycles overwrite rows 5, 10, 3 and 12 with
-       words whose twelve column signatures differ, each during a datapath
-       read of the same row, and both ports read the new word in the next
-       cycle. The separate words pass is retired.
+     - The inverse phase writes rows 5, 10, 3 and 12 twice, first with words
+       whose twelve column signatures differ and then with the inverse, each
+       write during a datapath read of the same row, so that the two reads
+       check every bit of the distinct word. The separate words pass is
+       retired.
      - pattern bench at every corner; tests/test_checks.py shows that
        crossing rows 3 and 5 fails the pattern.
    * - 10. A datapath replica that fires too early passes every row.
@@ -126,8 +127,8 @@ The table lists every finding with its status in this release.
      - Four partial overwrites with distinct words (case 9), each changing
        five to seven bits.
      - pattern bench at every corner; tests/test_sequences.py checks that
-       each overwrite leaves 5 to 7 defined bits and that the next read is
-       fully defined.
+       each overwrite leaves 5 to 7 defined bits and that it and the
+       following inverse write together check all twelve.
    * - 15. The power bench never toggles write data, and the datapath reads
        rows never written.
      - serious
@@ -226,9 +227,15 @@ The table lists every finding with its status in this release.
      - Decoder and order benches on the control blocks with lumped columns,
        words folded into the pattern, the pattern at reltol 4e-3 (0 bit
        errors at all six points against 2e-3), and power averaged over 10
-       cycles. No row lost a corner, sample or check.
+       cycles. With the model and self-test added, the decoder bench at
+       reltol 2e-3, kit_inputs at 4e-3 and control_dp at 1e-3, each checked
+       against its earlier setting. Then the pattern at vntol 0.1 mV and
+       abstol 1 nA with its distinct words inside the inverse phase (68
+       cycles), and the access bench with one read of each row. No row lost
+       a corner or a sample, and the pattern still checks every bit of every
+       distinct word.
      - user and system time of ``.ci/run`` on a clean clone, recorded in
-       doc/datasheet.md section 6.
+       doc/datasheet.md section 9.
    * - 28. ``make`` and ``make test`` relied on ``.ci/run`` to install the
        Python packages.
      - minor

@@ -1,6 +1,6 @@
 # ALYRA
 
-ALYRA is a 16-word by 12-bit dual-port register file for IHP SG13G2 at 1.2 V. It holds the per-lane equalizer and lane-map coefficients of an optical-link transceiver. The management processor writes and checks words through a read-write port, and the lane datapath reads a word every clock through a read-only port. The bit cell has eight transistors. Its six-transistor core serves the processor on the bitline pair bl and blb, and a two-transistor read stack on a single-ended precharged bitline (rbl) serves the datapath. The read stack draws no current from the storage nodes, so a datapath read cannot disturb a stored bit. Each port times itself from its own clock edge, and the datapath read window is closed by a replica read column.
+ALYRA is a 16-word by 12-bit dual-port register file for IHP SG13G2 at 1.2 V. It holds the per-lane equalizer and lane-map coefficients of an optical-link transceiver. The management processor writes and checks words through a read-write port, and the lane datapath reads a word every clock through a read-only port. The bit cell has eight transistors. Its six-transistor core serves the processor on the bitline pair bl and blb, and a two-transistor read stack on a single-ended precharged bitline (rbl) serves the datapath. The read stack draws no current from the storage nodes, so a datapath read cannot disturb a stored bit. Each port times itself from its own clock edge, and the datapath read window is closed by a replica read column. A timed real-number SystemVerilog model takes its stage delays and energies from block runs at each corner, and a March C- self-test controller tests the array through the processor port.
 
 ## 1. Block diagram
 
@@ -26,39 +26,43 @@ ALYRA is a 16-word by 12-bit dual-port register file for IHP SG13G2 at 1.2 V. It
 
 ## 2. Results
 
-The table below lists every row of the specification with its figure in this release. Each figure comes from the `signoff run` of `.ci/run` on a clean clone of commit c7592b2 and names its bench and netlist: the extracted column in every whole-array bench, the extracted cell for its margins and leakage, and schematics for the control blocks, decoders and replica.
+The table below lists every row of the specification with its figure in this release. Each figure comes from the `signoff run` of `.ci/run` on a clean clone of commit 15963dc and names its bench and netlist: the extracted column in every whole-array bench, the extracted cell for its margins and leakage, schematics for the control blocks, decoders and replica, and the model where the row is the model's.
 
 | Row | Limit | Figure | Bench, netlist |
 |---|---|---|---|
 | Datapath access, ss, 1.08 V, -40 and 105 C | at most 5 ns | 3.62 ns at -40 C, 3.48 ns at 105 C | access, extracted column |
 | Processor read margin with rwl open, mean - 3 sigma, 1.08 V, -40 and 105 C | at least 60 mV | 105.7 mV, worst at ff and 105 C | read_margin, 30 samples at every corner, extracted cell |
 | Write margin, mean - 3 sigma, 1.08 V, -40 C | at least 100 mV | 275.1 mV, worst at ss | write_margin, 30 samples at every corner, extracted cell |
-| Whole-array pattern with collisions, 100 MHz | 0 bit errors | 0 bit errors of 1,404 checked at tt, ss, ff, sf and fs, with partial overwrites by distinct words | pattern, every corner, extracted column |
+| Whole-array pattern with collisions, 100 MHz | 0 bit errors | 0 bit errors of 1,308 checked at tt, ss, ff, sf and fs, with partial overwrites by distinct words | pattern, every corner, extracted column |
 | Leakage per bit, ff, 1.32 V, 105 C | at most 5 nA | 4.35 nA, every cell at 1 (the worse state) | leakage, extracted cell |
 | Supply power, tt, 1.2 V, 27 C, 100 MHz | at most 0.4 mW | 0.373 mW, with toggling data on written rows | power, extracted column |
 | Whole-macro standby current per bit, ff, 1.32 V, 105 C (printed beside leakage) | none; printed against 5 nA | 19.4 nA per bit | standby, extracted column |
-| Model access against extracted transistors | within 10% | not built | model bench not built yet |
-| Stretch: pattern at 0.96 V, ss, 0 C | 0 bit errors | 0 of 1,404 bits wrong, met | pattern, extracted column |
+| Model datapath access against the extracted transistors, every corner | within 10% | 0.96% (sf) | model, stage runs and a whole-macro reference, extracted column |
+| Model supply power, tt (printed beside power) | at most 0.4 mW | 0.376 mW | model_power, model |
+| Model leakage per bit, ff, 1.32 V, 105 C (printed beside leakage) | at most 5 nA | 4.35 nA | model_power, model |
+| March C- controller against the model, failures | 0 | 0, with all ten planted array faults caught | bist_sim, model at tt |
+| Controller outputs unknown after reset | 0 | 0 | bist_sim, Icarus |
+| Controller routing and antenna violations | 0 | 0 | bist_flow, OpenROAD flow |
+| Controller worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 5.653 ns setup, 0.046 ns hold | bist_flow, OpenROAD flow |
+| Stretch: pattern at 0.96 V, ss, 0 C | 0 bit errors | 0 of 1,308 bits wrong, met | pattern, extracted column |
 | Stretch: datapath access | at most 3 ns | 3.62 ns, missed after three recorded attempts | access, extracted column |
-
-The self-test controller's rows (bist_bench, bist_reset, bist_route and both slacks) wait for the controller, which is not built yet.
 
 The project adds rows of its own, all met at every corner of their benches: setup and hold of every input below a kit register's clock to pin (worst hold 0.088 ns at ff), 0 bit errors with every input launched by a kit register at ff and ss, the control order (decoder and order), a -4 sigma cell writing and reading within the processor windows (proc_timing), a replica at least 1.5 times slower than a -4 sigma read stack on the extracted rbl (replica), and the datapath control's recovery from every power-up state (control_dp). The drawn column is DRC and LVS clean and passes its own bench at tt, ss and ff (signoff/alyra_column.toml). Every block also meets its rows at eight crossings of the supply, temperature and process ranges (doc/crossings.md, outside CI).
 
-The parts of the specification not built yet are listed in signoff/pending with their reasons: the timed model and its agreement row, the March C- self-test controller and its flow, and their two planted faults. The list also holds the 3 ns access stretch with its best figure, and a tool row: the kit's KLayout deck does not check a wide line's space against a wide neighbour, so the project's rule script (alyra/rules.py, run by `make test`) stands in for it. The datasheet (doc/datasheet.md) gives the pins with setup and hold, the timing of each port, the layout and the figures of every bench.
+Four planted faults run in CI, each a patch applied to a copy: a slip in the drawing script (caught by the kit's DRC), the processor precharge turned back on from the window end instead of its later tap (precharge_after_wordline), a net label that shorts two devices out of the replica's weak stack, which moves the model's replica stage (replica_margin), and a March element that counts up instead of down (bist_bench). signoff/pending holds the 3 ns access stretch with its best figure and a tool row: the kit's KLayout deck does not check a wide line's space against a wide neighbour, so the project's rule script (alyra/rules.py, run by `make test`) stands in for it. The datasheet (doc/datasheet.md) gives the pins with setup and hold, the collisions, every row at each corner, the timing of each port, energy and leakage, the model, the self-test controller, the layout and the run times.
 
 ## 3. Building and testing
 
-The project needs the `signoff` sign-off command, which is installed on the design machines and in CI, with ngspice, xschem, Magic and the IHP SG13G2 PDK under $PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in signoff/pending.
+The project needs the `signoff` sign-off command, which is installed on the design machines and in CI, with ngspice, xschem, Magic, Icarus Verilog, Yosys, OpenROAD, the OpenROAD flow scripts under $FLOW_HOME and the IHP SG13G2 PDK under $PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in signoff/pending.
 
 Two commands do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, draws and extracts the column, writes every netlist, then runs the whole-array pattern at the typical corner |
-| `make test` | installs the Python packages, builds the layout and every netlist, runs the rule script and the Python tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make test` | installs the Python packages, builds the layout and every netlist, runs the rule script and the Python and model tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
-`.ci/run` checks the tools, installs the Python packages in requirements.txt and runs `make test`. `make crossings` reruns the block benches at the corner crossings and rewrites doc/crossings.md (about 20 minutes on two cores). `make sweep` reruns the cell sizing sweep of doc/cell_sizing.md (about 6 minutes on two cores), and `make stimulus` rewrites the macro benches' input sources from alyra/sequences.py.
+`.ci/run` checks the tools, installs the Python packages in requirements.txt and runs `make test`. `make crossings` reruns the block benches at the corner crossings and rewrites doc/crossings.md (about 20 minutes on two cores). `make sweep` reruns the cell sizing sweep of doc/cell_sizing.md (about 6 minutes on two cores), and `make stimulus` rewrites the macro benches' input sources from alyra/sequences.py. `make record PARAMS=FILE` runs the model's 100,000-cycle record on a model bench's alyra_params.svh, `make curves` and `make butterfly` redraw the datasheet's access curves and butterfly, and `make bist` and `make bist-flow` run the self-test bench and flow outside signoff.
 
 ## 4. Layout of the repository
 
@@ -69,8 +73,11 @@ The sources are arranged as below.
 | xschem/ | leaf cells as xschem schematics, and the project's MOS symbols that carry junction areas |
 | spice/ | the levels above the leaves: row decoder, column, both control blocks and the top cell alyra |
 | layout/ | the Magic Tcl script that draws the bit cell and the bit column |
-| benches/ | ngspice benches of the specification rows and of the control order; block benches in benches/blocks/ |
-| alyra/ | Python: waveform measures, bench sequences, butterfly, discharge model, design chart, loads from the extraction and the layout rule script |
+| model/ | the timed real-number SystemVerilog model |
+| rtl/ | the March C- self-test controller |
+| flow/ | the controller's OpenROAD flow configuration and constraints |
+| benches/ | ngspice benches of the specification rows and of the control order; block benches in benches/blocks/, the model's stage runs in benches/model/, the self-test testbench in benches/bist/ |
+| alyra/ | Python: waveform measures, bench sequences, butterfly, discharge model, design chart, loads from the extraction, the layout rule script, the model bench and the self-test drivers |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | doc/ | datasheet, cell sizing, corner crossings, design review and design notes |
-| tests/ | pytest tests of the measurement code |
+| tests/ | pytest tests of the measurement code, the model's own testbenches and the planted faults |

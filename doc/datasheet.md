@@ -1,6 +1,6 @@
 # ALYRA datasheet
 
-ALYRA is a 16-word by 12-bit dual-port register file for IHP SG13G2 at 1.2 V, with a read-write port for the management processor and a read-only port for the lane datapath. The bit column is drawn in Magic and every whole-array bench simulates its extraction. The bit cell's margins and leakage come from the cell's own extraction. The control blocks, row decoders and replica column are schematics, and the lines that cross the twelve columns carry estimated wire loads. The timed model does not exist yet, so no figure comes from a model.
+ALYRA is a 16-word by 12-bit dual-port register file for IHP SG13G2 at 1.2 V, with a read-write port for the management processor and a read-only port for the lane datapath. The bit column is drawn in Magic and every whole-array bench simulates its extraction. The bit cell's margins and leakage come from the cell's own extraction. The control blocks, row decoders and replica column are schematics, and the lines that cross the twelve columns carry estimated wire loads. A timed real-number SystemVerilog model (model/alyra.sv) composes stage delays and energies that the model bench measures on those blocks at each corner, and a March C- self-test controller (rtl/alyra_bist.sv) tests the array through the processor port. Every figure below says whether it comes from the model, a schematic or an extracted layout, and names the run that made it.
 
 ## 1. Pins
 
@@ -41,29 +41,47 @@ A datapath cycle opens its window the same way and closes it when the replica re
 
 A datapath read of the row that the processor writes in the same cycle returns an undefined value in the bits that the write changes. Every other bit, the written word and the next read are correct. The processor window holds no state, and the datapath window holds one latch that recovers from either power-up state within one cycle.
 
+### 2.1 Collisions
+
+The two clocks are independent. A datapath read and a processor access collide when they select the same row and the datapath read window (replica word line up to done) overlaps the processor word line. The table gives what each port returns.
+
+| Processor access | Datapath read | proc_dout | dp_dout | Stored word |
+|---|---|---|---|---|
+| write row A | row B, not A | unchanged | the word of row B | row A takes proc_din |
+| write row A | row A, windows overlap | unchanged | undefined in every bit that the write changes; every other bit correct | row A takes proc_din; the next datapath read of A returns it |
+| write row A | row A, windows apart | unchanged | the old word if its window closed first, the new word if it opened after the write | row A takes proc_din |
+| read row A | row A or any row | the word of row A | the word of its row | unchanged: the read stack draws no current from the storage nodes |
+| idle (proc_en low) | any row | held from the last processor read | the word of its row | unchanged |
+
+The pattern bench checks the second line at every corner with partial overwrites of rows 5, 10, 3 and 12 (section 3), and the model returns X in exactly those bits (section 6).
+
 ## 3. Characteristics
 
-The table below gives each row of the specification with the worst figure found, where it falls and where it comes from. A row marked "not built" stands in signoff/pending. Every figure comes from the `signoff run` of `.ci/run` on a clean clone of commit c7592b2 (section 6), unless the row says otherwise.
+The table below gives each row of the specification with the worst figure found, where it falls and where it comes from. Every figure comes from the `signoff run` of `.ci/run` on a clean clone of commit 15963dc (section 9), unless the row says otherwise.
 
 | Row | Limit | Worst figure | Where | Bench | Netlist |
 |---|---|---|---|---|---|
 | dp_access, 1.08 V at ss, -40 / 105 C | at most 5 ns | 3.62 ns (-40 C), 3.48 ns (105 C) | ss, -40 C | access | extracted column |
 | read_margin, 1.08 V, -40 / 105 C, mean - 3 sigma | at least 60 mV | 105.7 mV | ff, 105 C | read_margin, 30 samples | extracted cell |
 | write_margin, 1.08 V, -40 C, mean - 3 sigma | at least 100 mV | 275.1 mV | ss | write_margin, 30 samples | extracted cell |
-| pattern, bit errors | 0 | 0 bit errors of 1,404 checked | tt, ss, ff, sf, fs | pattern | extracted column |
+| pattern, bit errors | 0 | 0 bit errors of 1,308 checked | tt, ss, ff, sf, fs | pattern | extracted column |
 | function_typical, bit errors | 0 | 0 | tt | pattern | extracted column |
 | leakage per bit, 1.32 V, 105 C, worst stored state | at most 5 nA | 4.35 nA | ff, every cell at 1 | leakage | extracted cell |
 | power, 1.2 V, 27 C | at most 0.4 mW | 0.373 mW | tt | power | extracted column |
-| model_agreement | within 10% | not built | | model | |
-| bist rows | | not built | | bist_sim, bist_flow | |
-| stretch: pattern at 0.96 V, 0 C | 0 | 0 of 1,404 bits wrong, met | ss, 0.96 V, 0 C | pattern | extracted column |
+| model_agreement, datapath access | within 10% | 0.96% | sf | model | model against a whole-macro reference with the extracted column |
+| bist_bench, failures | 0 | 0, with 10 of 10 planted array faults caught | tt stage runs | bist_sim | model |
+| bist_reset, unknown outputs | 0 | 0 | | bist_sim | controller RTL in Icarus |
+| bist_route, violations | 0 | 0 | | bist_flow | OpenROAD flow |
+| bist_setup_slack, 5% derate | at least 0 ns | 5.653 ns | slow corner | bist_flow | OpenROAD flow |
+| bist_hold_slack, 5% derate | at least 0 ns | 0.046 ns | fast corner | bist_flow | OpenROAD flow |
+| stretch: pattern at 0.96 V, 0 C | 0 | 0 of 1,308 bits wrong, met | ss, 0.96 V, 0 C | pattern | extracted column |
 | stretch: dp_access | at most 3 ns | 3.62 ns | ss, -40 C | access | extracted column |
 
 The project adds the rows below. Each holds at every corner of its bench, and the table gives the worst figure.
 
 | Row (project) | Limit | Worst figure | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| decoder_glitch | at most 0.1 vdd | 0.0216 vdd | ff | decoder | schematic control blocks, lumped column loads |
+| decoder_glitch | at most 0.1 vdd | 0.0210 vdd | ff | decoder | schematic control blocks, lumped column loads |
 | precharge_after_wordline | at least 0.01 ns | 0.053 ns | ss | order | schematic control blocks, one extracted column |
 | one_output_change | at most 1 | 1 | tt | order | schematic control blocks, one extracted column |
 | read_after_write_droop | at most 50 mV | 0.40 mV | ff | order | schematic control blocks, one extracted column |
@@ -75,15 +93,54 @@ The project adds the rows below. Each holds at every corner of its bench, and th
 | input_hold_slack | at least 0 ns | 0.066 ns | ff | setup_hold | schematic control blocks |
 | input_hold_fast | at most 0.1 ns | 0.088 ns | ff | setup_hold | schematic control blocks |
 | kit_register_inputs | 0 bit errors | 0 | ff, ss | kit_inputs | extracted column |
+| model_power (printed beside power) | at most 0.4 mW | 0.376 mW | tt | model_power | model |
+| model_leakage (printed beside leakage) | at most 5 nA | 4.35 nA | ff, 105 C | model_power | model |
 | column_function, bit errors | 0 | 0 | tt, ss, ff | column (signoff/alyra_column.toml) | extracted column |
 
-The pattern checks 1,404 output bits over its 72 cycles. Its last eight cycles overwrite rows 5, 10, 3 and 12 with words whose column signatures all differ, each during a datapath read of the same row, so the bits that a colliding write leaves unchanged are checked at every corner. The leakage figure is the worse of a column of ones and a column of zeros, each counting the cell supply and the three bitlines. The whole macro's standby current at ff, 1.32 V and 105 C, with both clocks stopped, is printed beside it as macro_standby. Most of it is the kit registers, gates and word-line drivers, which the leakage row does not count.
+The pattern checks 1,308 output bits over its 68 cycles. In its inverse phase, rows 5, 10, 3 and 12 are first written with words whose column signatures all differ and then with the inverse, each write during a datapath read of the same row. The first read checks the bits that the distinct word leaves unchanged and the second the bits that it changed, so every bit of each distinct word is read at every corner. The leakage figure is the worse of a column of ones and a column of zeros, each counting the cell supply and the three bitlines. The whole macro's standby current at ff, 1.32 V and 105 C, with both clocks stopped, is printed beside it as macro_standby (19.4 nA per bit). Most of it is the kit registers, gates and word-line drivers, which the leakage row does not count.
 
 The proc_timing bench hangs two slow cells on a column's bitlines, driven by the processor control block and row decoder. One has every device 4 sigma against a write, and its flip must come before its word line falls. The other has its access gate and pull-down 4 sigma weak, and its bitline must reach a sense trip lowered by the inverter's own 4 sigma, plus the latch delay, before the read window closes. The replica bench hangs a read stack at -4 sigma on the extracted column's rbl and compares its fall to the sense trip with the replica's.
 
 The 3 ns stretch of the datapath access is missed. The replica stack and its sense trip take 1.3 ns of the 3.6 ns at ss and -40 C, fixed by the replica margin, and three attempts on the rest of the path are recorded in doc/design_notes.md section 7.
 
 Every block's shortest bench was also run at eight crossings of the specification's process, supply and temperature ranges, outside CI, and meets every row there (doc/crossings.md).
+
+### 3.1 Figures at each corner
+
+The table below gives every row's figure at each corner of the same run, written by `python3 scripts/corner_table.py build/signoff/alyra/spec/values.csv`. A mean - 3 sigma row shows its worse end, and a row with two temperatures shows both. The netlists are those of the tables above.
+
+| Row | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| dp_access | at most 5 ns |  | 3.622 (-40 C) / 3.482 (105 C) |  |  |  |
+| read_margin | at least 60 mV | 197.8 (-40 C) / 143.6 (105 C) | 226 (-40 C) / 182.5 (105 C) | 170 (-40 C) / 105.7 (105 C) | 218.4 (-40 C) / 170.7 (105 C) | 179.9 (-40 C) / 119.3 (105 C) |
+| write_margin | at least 100 mV | 330 (-40 C) | 275.1 (-40 C) | 385.1 (-40 C) | 287.4 (-40 C) | 373.3 (-40 C) |
+| pattern | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| function_typical | at most 0 | 0 |  |  |  |  |
+| leakage | at most 5 nA |  |  | 4.347 (105 C) |  |  |
+| power | at most 0.4 mW | 0.3729 |  |  |  |  |
+| model_agreement | at most 10 % | 0.3679 | 0.129 | 0.5531 | 0.9589 | 0.1705 |
+| bist_bench | at most 0 | 0 |  |  |  |  |
+| bist_reset | at most 0 | 0 |  |  |  |  |
+| bist_route | at most 0 | 0 |  |  |  |  |
+| bist_setup_slack | at least 0 ns | 5.653 |  |  |  |  |
+| bist_hold_slack | at least 0 ns | 0.046 |  |  |  |  |
+| pattern_low_supply | at most 0 |  | 0 (0.96 V, 0 C) |  |  |  |
+| dp_access_fast | at most 3 ns |  | 3.622 (-40 C) / 3.482 (105 C) |  |  |  |
+| decoder_glitch | at most 0.1 vdd | 0.01902 | 0.01521 | 0.02105 |  |  |
+| precharge_after_wordline | at least 0.01 ns | 0.1191 | 0.05347 | 0.08532 |  |  |
+| one_output_change | at most 1 | 1 | 1 | 1 |  |  |
+| read_after_write_droop | at most 50 mV | 0.3856 | 0.2332 | 0.3961 |  |  |
+| replica_margin | at least 1.5 | 2.257 | 2.05 | 2.377 | 2.104 | 2.279 |
+| dp_power_up | at least 1 | 1 | 1 | 1 |  |  |
+| write_in_window | at least 0 ns | 1.664 | 2.086 | 1.117 | 1.726 | 2.245 |
+| write_completes | at least 1 | 1 | 1 | 1 | 1 | 1 |
+| read_in_window | at least 0 ns | 0.6363 | 0.2283 | 0.4902 | 0.3815 | 0.8749 |
+| macro_standby | at most 5 nA |  |  | 19.37 (105 C) |  |  |
+| input_hold_slack | at least 0 ns | 0.0971 | 0.1715 | 0.06559 | 0.1218 | 0.1434 |
+| input_hold_fast | at most 0.1 ns |  |  | 0.08839 |  |  |
+| kit_register_inputs | at most 0 |  | 0 | 0 |  |  |
+| model_power | at most 0.4 mW | 0.3763 |  |  |  |  |
+| model_leakage | at most 5 nA |  |  | 4.353 (105 C) |  |  |
 
 ## 4. Port timing
 
@@ -98,11 +155,83 @@ The table below gives the internal timing of both ports at the typical and slow 
 | datapath capture width | 0.82 ns | 1.19 ns |
 | datapath rwl below 10% to precharge on | 0.62 ns | 0.79 ns |
 
-The figure below shows datapath reads from the access bench at ss and -40 C (extracted column) in the `signoff run` of `.ci/run` of section 6. Precharge turns off before the enable rises, capture follows the replica's done, and dp_dout changes once in each cycle. It is drawn by `python3 scripts/plot_access.py RUN_FOLDER doc/access_waves.png` from the access run folder.
+The figure below shows datapath reads from the access bench at ss and -40 C (extracted column) in the `signoff run` of `.ci/run` of section 9. Precharge turns off before the enable rises, capture follows the replica's done, and dp_dout changes once in each cycle. It is drawn by `python3 scripts/plot_access.py RUN_FOLDER doc/access_waves.png` from the access run folder.
 
 ![Datapath reads](access_waves.png)
 
-## 5. Layout
+The figure below gives the datapath access against supply and temperature at tt and ss, from 18 single-point runs of the access bench (extracted column, schematic control blocks) at commit 9a54d71, whose circuits are this release's, when the bench still read each row twice. `make curves` reruns them into doc/access_curves.csv and draws the figure with scripts/plot_access_curves.py. The access falls with supply at every temperature, and the slow corner's worst point is 1.08 V and -40 C, where the replica's slow stack leads.
+
+![Datapath access against supply and temperature](access_curves.png)
+
+The butterfly below is the nominal extracted cell at the corner of the worst read margin (ff, 1.08 V, 105 C) with both word lines open, from the read_margin run that `make butterfly` makes (commit 46c999e, whose cell is this release's). Its 139.2 mV square is the nominal cell's; the read_margin row's 105.7 mV is the mean less three standard deviations of 30 mismatch samples.
+
+![Read butterfly at ff, 1.08 V, 105 C](butterfly.png)
+
+## 5. Energy and leakage
+
+The model bench's power runs (`signoff run` bench model_power, section 9) measure each block's supply charge over one cycle of each operation, less the same block's standby charge over that cycle, and the standby current of every block with both clocks stopped. The figures below come from the tt run and the ff run at 1.32 V and 105 C, with the drawn column from its extraction and the control blocks, decoders and replica from their schematics. The model composes its supply power from them (section 6).
+
+| Figure | tt, 1.2 V, 27 C | ff, 1.32 V, 105 C | Source |
+|---|---|---|---|
+| processor write cycle | 2.641 pJ | 3.584 pJ | model_power, schematic blocks, extracted column |
+| processor read cycle | 2.026 pJ | 2.662 pJ | model_power, schematic blocks, extracted column |
+| processor idle edge (proc_en low) | 0.905 pJ | 1.208 pJ | model_power, schematic blocks, extracted column |
+| datapath read cycle | 1.429 pJ | 1.857 pJ | model_power, schematic blocks, extracted column |
+| whole macro standby, clocks stopped | 44 nA | 3718 nA | model_power, standby deck |
+| cells and bitlines of the array, worse stored state | 17.9 nA | 835.8 nA | model_power, extracted column |
+| supply power on the power bench's cycles | 0.376 mW | | model (row model_power) |
+| leakage per bit, worse stored state | | 4.35 nA | model (row model_leakage) |
+
+The transistor figures beside them are the power row, 0.373 mW at tt (power bench, extracted column), the leakage row, 4.35 nA per bit at ff, 1.32 V and 105 C with every cell at 1 (leakage bench, extracted cell), and the whole macro's standby current per bit at that point, 19.4 nA (standby bench, extracted column), all from the `signoff run` of section 9. Most of the standby current is in the kit registers, gates and word-line drivers, which the leakage row does not count.
+
+## 6. Timed model
+
+model/alyra.sv is a real-number SystemVerilog model with the pins of section 1. It stores the array, writes and reads on both ports, holds proc_dout until the next processor read, returns X in the bits that a colliding write changes (section 2.1), and drives each output bit after its own rising or falling access time. It checks setup and hold of every input against the worst figures of section 1.1 and turns the affected register to X on a violation. It sums the energy of each operation (section 5) and the standby current into a mean supply power.
+
+Each port's access is the sum of its stages, each a parameter measured on its own block by the model bench (benches/model/dp_stages.sp and proc_stages.sp through the signoff header and netlist, schematic control blocks, decoders and replica with the extracted column):
+
+- datapath: clock and register (dp_clk to the replica register's output), predecoder and driver (to the replica word line at half supply), replica read (to done), capture and output (to each dp_dout pin);
+- processor: clock and register, predecoder and driver (to the selected word line), word line window, sense (word line rise to the sense latch), and output (to each proc_dout pin).
+
+The table gives the parameters that the model bench measured at each corner in the `signoff run` of section 9, the model's datapath access, and the access of the whole-macro reference transient (benches/model/reference.sp: both control blocks, both decoders, the replica and the twelve extracted columns) on the same cycles. The model bench compares every dp_dout change of the reference's last reads with the model's, and dp_access_error_pct is the largest difference.
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| datapath clock and register, ns | 0.324 | 0.516 | 0.210 | 0.400 | 0.417 |
+| datapath predecoder and driver, ns | 0.554 | 0.896 | 0.368 | 0.697 | 0.721 |
+| datapath replica read, ns | 0.782 | 1.460 | 0.504 | 1.109 | 0.995 |
+| datapath capture and output, rising, ns | 0.367 | 0.628 | 0.242 | 0.478 | 0.490 |
+| datapath capture and output, falling, ns | 0.468 | 0.804 | 0.305 | 0.615 | 0.604 |
+| processor clock and register, ns | 0.380 | 0.603 | 0.251 | 0.470 | 0.490 |
+| processor predecoder and driver, ns | 0.665 | 1.072 | 0.441 | 0.847 | 0.867 |
+| processor word line window, ns | 1.855 | 2.460 | 1.252 | 2.032 | 2.450 |
+| processor sense, ns | 0.427 | 0.753 | 0.269 | 0.565 | 0.530 |
+| processor output, rising, ns | 0.282 | 0.505 | 0.179 | 0.396 | 0.367 |
+| processor output, falling, ns | 0.477 | 0.761 | 0.310 | 0.610 | 0.642 |
+| model datapath access, ns | 2.127 | 3.676 | 1.387 | 2.820 | 2.738 |
+| whole-macro reference datapath access, ns | 2.135 | 3.680 | 1.395 | 2.844 | 2.739 |
+| dp_access_error_pct, % | 0.37 | 0.13 | 0.55 | 0.96 | 0.17 |
+| dp_dout changes compared | 12 | 12 | 12 | 12 | 12 |
+
+The row model_agreement (within 10% at every corner) is met with a worst of 0.96% at sf. The model's own testbenches (tests/model, run by `make test`) check each event time against the sums of the parameters written out in the testbench, on made-up distinct parameters (tests/cases/alyra_params.svh), and check the collision rule, the hold of proc_dout, the setup and hold checks, and the energy of a known sequence against a sum worked out by hand.
+
+The long record, `make record PARAMS=FILE`, runs 100,000 processor cycles of random traffic in ten runs, each with the datapath clock at its own phase from the processor clock, five of them on or 1 ps beside the ends of the collision range and two with a slightly different datapath period, so that the phase sweeps every offset. A reference array in its testbench (tests/model/alyra_record_tb.sv) predicts every output, its value and the time of its change. On the parameters of the tt model_power run of section 9 (commit 15963dc), it gave 0 errors over 100,000 processor and 99,991 datapath cycles, with 16,556 same-row collisions and 99,464 X bits, in 35 s of one core.
+
+## 7. Self-test controller
+
+rtl/alyra_bist.sv is a synthesisable March C- controller on the processor port. doc/bist.md gives its pins, reset, the six March elements and its timing; in short, it has clk (the macro's proc_clk), an asynchronous active-low rst_n, start, and the flags done and fail, and drives proc_en, proc_we, proc_addr and proc_din from its own registers while it compares proc_dout. A run takes 162 cycles from the edge that samples start to done, 1.62 us at 100 MHz, and leaves the array at 0x000.
+
+| Row | Limit | Figure | Bench, source |
+|---|---|---|---|
+| bist_bench: failures | 0 | 0; every one of 10 planted array faults sets fail, and two good runs pass | bist_sim, the model on tt stage runs |
+| bist_reset: unknown outputs after reset | 0 | 0 | bist_sim, Icarus |
+| bist_route: routing and antenna violations | 0 | 0 | bist_flow, OpenROAD flow |
+| bist_setup_slack, slow and fast, 5% derate | at least 0 ns | 5.653 ns | bist_flow, OpenROAD flow |
+| bist_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.046 ns | bist_flow, OpenROAD flow |
+
+bist_sim runs its own stage runs at tt, writes the model's parameters from them, and runs the controller against the model with its outputs delayed by a kit register's clock to pin at tt (0.233 ns). bist_flow takes the controller through the kit's stock OpenROAD flow scripts at a 10 ns clock with the slow and fast corners and a 5% derate, its output delays set from the macro's setup and hold (section 1.1) and its input delay from the model's processor stages at ss and ff. Both figures come from the `signoff run` of section 9.
+
+## 8. Layout
 
 The bit column is drawn by layout/alyra_column.tcl under the kit's ordinary rules: 16 cells mirrored in pairs, the precharge of bl, blb and rbl, the write driver, both sense paths, and substrate and well ties. The cell is its own subcell, 6.0 um wide. signoff/alyra_column.toml judges it with the kit's DRC and LVS decks and runs the column bench on its extraction at tt, ss and ff, and `make rules` measures the latch-up tie distance (LU.b) and the wide-line spacing rules on it. The figure below is drawn by `python3 scripts/plot_layout.py` from the built GDS.
 
@@ -115,26 +244,32 @@ The bit column is drawn by layout/alyra_column.tcl under the kit's ordinary rule
 
 ![Bit column](column_layout.png)
 
-## 6. Bench run times
+## 9. Bench run times
 
-The table below gives each bench's time in the `signoff run` of `.ci/run` on a clean clone of commit c7592b2, over all its corners and samples. Every run is one ngspice thread on its own core, so its wall time is its CPU time. The time-out of each bench (minutes in signoff/alyra.toml) is at least 1.9 times its longest run.
+The table below gives each bench's time in the `signoff run` of `.ci/run` on a clean clone of commit 15963dc, over all its corners and samples, from the times of each run folder's deck and log. Every run is one ngspice thread on its own core, so its wall time is its CPU time. The model, model_power and bist_sim runs include their own stage decks, and bist_flow is the OpenROAD flow. The time-out of each bench (minutes in signoff/alyra.toml) is at least 2.8 times its longest run.
 
 | Bench | Runs | CPU minutes, all runs | Longest run, minutes |
 |---|---|---|---|
-| pattern | 6 | 112.6 | 20.0 |
-| decoder | 3 | 9.8 | 3.4 |
-| kit_inputs | 2 | 9.5 | 5.1 |
-| access | 2 | 9.1 | 4.6 |
-| proc_timing | 5 | 8.0 | 2.0 |
-| setup_hold | 5 | 6.2 | 1.4 |
-| fault early_precharge (order) | 3 | 6.1 | 2.2 |
-| control_dp | 3 | 6.0 | 2.1 |
-| order | 3 | 5.6 | 2.0 |
+| pattern | 6 | 92.6 | 16.3 |
+| model | 5 | 10.9 | 2.3 |
+| decoder | 3 | 6.9 | 2.6 |
+| access | 2 | 6.8 | 3.4 |
+| proc_timing | 5 | 6.1 | 1.5 |
+| kit_inputs | 2 | 6.1 | 3.2 |
+| order | 3 | 5.5 | 1.9 |
+| fault early_precharge (order) | 3 | 4.8 | 1.8 |
 | power | 1 | 4.7 | 4.7 |
-| read_margin | 300 | 1.6 | under 0.1 |
-| write_margin | 150 | 1.0 | under 0.1 |
-| standby | 1 | 0.6 | 0.6 |
-| replica | 5 | 0.2 | under 0.1 |
+| setup_hold | 5 | 4.5 | 1.0 |
+| control_dp | 3 | 3.2 | 1.1 |
+| model_power | 2 | 2.9 | 1.5 |
+| read_margin | 300 | 1.5 | under 0.1 |
+| write_margin | 150 | 1.4 | under 0.1 |
+| bist_flow | 1 | 1.0 | 1.0 |
+| bist_sim | 1 | 0.8 | 0.8 |
+| fault down_r0_w1_ascends (bist_sim) | 1 | 0.7 | 0.7 |
+| standby | 1 | 0.5 | 0.5 |
+| fault short_replica_stack (replica) | 5 | 0.2 | under 0.1 |
+| replica | 5 | 0.1 | under 0.1 |
 | leakage | 1 | 0.0 | under 0.1 |
 
-The whole `.ci/run` took 28 minutes on 8 cores and 184 core-minutes of user and system time (GNU time), so a 2-core machine would need an estimated 92 minutes, against the 120 minutes that CI allows. One pattern cycle on the extracted column takes about 16 s of one core at tt.
+The whole `.ci/run` took 26 minutes on 8 cores and 162 core-minutes of user and system time (9,717 s, GNU time), so a 2-core machine would need an estimated 81 minutes, against the 120 minutes that CI allows. One pattern cycle on the extracted column takes about 14 s of one core at tt. The run times of the same decks vary by up to a third from one run of `.ci/run` to the next on this machine (doc/design_notes.md section 4, item 13).

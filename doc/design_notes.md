@@ -33,8 +33,9 @@ Each entry is a design failure met on the way, with its cause and the fix that t
 8. A window taken from the replica register itself, one net ahead of its predecoder copy, was tried as the planted control fault, but the decoder bench did not catch it: the enable path (gate, AND and buffer) is still slower than the predecoder, so no unselected word line opened (0.0064 of vdd at tt). The planted fault is instead a precharge tap taken from the window end, which the order bench catches (precharge_after_wordline -0.43 ns at tt).
 9. After the input timing repair and the settled cell, three whole-macro runs stopped with 'timestep too small' in a bench input buffer: the pattern at sf (234 ns, proc_din0) and at ss, 0.96 V and 0 C (21 ns, the proc_clk buffer), and kit_inputs at ff during the supply ramp (0.78 ns). The same decks stopped at the same instant with gmin 1e-15, itl4 50 or the sparse solver, and trap integration stopped later in the run. The pattern now keeps the 100 ps step ceiling that its tstep sets, instead of 500 ps, which cost no more time. The ramp breakpoints that the pattern used are now shared (benches/lib/ramp_breakpoints.sp), and kit_inputs at ff passes with them (0 of 132 bits wrong, `signoff sim signoff/alyra.toml kit_inputs --corner ff`).
 10. With the pattern at six points (five corners and the 0.96 V stretch) taking about 24 CPU-minutes each, `.ci/run` came to about 228 core-minutes, above the 200 that a 2-core CI machine allows. The pattern judges function only, so it now runs at reltol 4e-3, which gave 0 bit errors at all six points in 18 to 20 CPU-minutes a run (single ngspice runs of the CI decks). The power bench averages over 10 cycles instead of 20. One run of the old stimulus that measured both windows gave 0.37694 and 0.37647 mW at tt, and the shorter stimulus gives 0.373 mW in the `signoff run` of `.ci/run` at commit c7592b2, where the whole run took 184 core-minutes.
-11. A clean-clone `.ci/run` of commit 3b46d82, made while other simulations and a placement on eight threads shared the machine, stopped four of five proc_timing runs and one control_dp run at their wall-clock time-outs. Its CPU time (181 core-minutes) was no higher than that of the run alone, so the runs were starved of cores rather than slower. CI runs on a machine of its own, and the figures of section 6 of the datasheet come from such a run.
+11. A clean-clone `.ci/run` of commit 3b46d82, made while other simulations and a placement on eight threads shared the machine, stopped four of five proc_timing runs and one control_dp run at their wall-clock time-outs. Its CPU time (181 core-minutes) was no higher than that of the run alone, so the runs were starved of cores rather than slower. CI runs on a machine of its own, and the figures of section 9 of the datasheet come from such a run.
 12. The timed model, its power runs and the self-test add about 19 core-minutes to `.ci/run`, which would bring it to about 203. Three benches were run at looser solver tolerances against their CI settings, both at once under the same load: control_dp at reltol 1e-3 instead of 1e-4 took 60 s against 116 s at tt, every edge within 15 ps and dp_power_up met at tt, ss and ff; decoder at 2e-3 instead of 1e-3 took 149 s against 187 s at tt, with decoder_glitch 0.0190, 0.0152 and 0.0210 vdd at tt, ss and ff against 0.0189, 0.0163 and 0.0216; kit_inputs, which judges function only, at the pattern's 4e-3 took 196 s against 259 s at ff, with 0 of 132 bits wrong at ff and ss. All three were kept. The order bench at 2e-3 gained 10% and moved precharge_after_wordline by 4.5 ps at ss, and proc_timing at 1e-3 gained 10%, so both keep their settings. Dropping KLU made the decoder bench slower (173 s against 144 s at tt), and a 50 ps step instead of 20 ps gained 7% on control_dp.
+13. The `signoff run` of `.ci/run` on a clean clone of commit 5b093ae took 215 core-minutes (12,896 s of user and system time), over the 200 allowed, although item 12 had estimated 203. The whole-macro benches ran 14 to 36% longer per run than at commit c7592b2 with the same decks (pattern 21.4 against 18.8 minutes a run, access 6.2 against 4.6, power 6.4 against 4.7), while the block benches did not. Settings were tried on 13-cycle runs of the pattern at tt, eight at once, all with 0 bit errors: trap integration saved nothing, a 200 ps step ceiling 4%, trtol 10 6%, reltol 6e-3 3%, a 500 ps ceiling 11% (it had stopped runs before, item 9) and trap with a 200 ps ceiling 14%. On 4-cycle runs, vntol 0.1 mV with abstol 1 nA cut the Newton iterations by 5% and the transient time by 12%, with the pattern's other settings unchanged. Three changes were kept. The pattern runs at vntol 1e-4 and abstol 1e-9. Its four overwrite rows now take the distinct word and then the inverse inside the inverse phase, each write during a datapath read of the same row, so the two reads check every bit of the distinct word and the pattern has 68 cycles instead of 72. The processor port no longer reads the distinct word itself, and 1,308 bits are checked instead of 1,404. The access bench reads each row once instead of twice (4 cycles instead of 6), which gave 3.62198 ns at ss and -40 C against 3.62199 and the same 3.4818 ns at 105 C. In single-bench `signoff sim` runs of the new decks, the pattern gave 0 bit errors at all six points in 90.6 CPU-minutes against 128.5, and the access bench took 6.7 against 12.3.
 
 ## 5. Drawn column
 
@@ -64,7 +65,14 @@ The 3 ns stretch is missed, and every attempt below kept the replica stack and i
 2. A larger clock buffer (buf_4), a stronger replica register (dfrbp_2) and a larger enable buffer (buf_8) each loaded the stage before them more than they sped up their own, and the access grew to 3.63 ns. They were not kept.
 3. A larger capture driver (inv_8) loaded the capture gate (o21ai_1) and gave 3.62 ns. It was not kept.
 
-## 8. Self-test controller and its flow
+## 8. Timed model and its stage runs
+
+1. With KLU, the stage decks (two control blocks, two row decoders, the replica, two extracted columns and ten lumped ones) took about 19 Newton iterations a time point against 3.5 without it, so they run without KLU. The whole-macro reference keeps KLU, which ran it in 149 s against 188 s.
+2. The standby deck stopped with 'timestep too small' in a bench input buffer at 0.55 ns, during the supply ramp. It now includes the pattern's ramp breakpoints (benches/lib/ramp_breakpoints.sp), as do the other stage decks. trtol 4 on the reference stopped it the same way, so every deck keeps the default.
+3. The stage decks and the reference run with a 200 ps step ceiling, which was checked once against finer runs. The datapath chain of stages read 1.8% long at tt and 0.9% at ss against a 5 ps step, every stage within 60 ps, and the reference read 1.1% long against the access bench's 20 ps.
+4. The model testbench's strict reader rejected the line that a plain `$finish` prints, and `before` is a keyword of SystemVerilog in Icarus 13. The testbench ends with `$finish(0)`, and any unexpected line from the model, a `$warning` among them, fails the bench.
+
+## 9. Self-test controller and its flow
 
 1. Global placement of the 148-cell controller on eight threads of a loaded machine took about 50 s of wall time and 135 s of CPU time for each placement stage, against 0.2 s on one thread. Both placement stages now run on one thread (flow/place_threads.tcl), and the whole flow takes about 80 s of CPU time.
 2. A `case` on a text variable in the Icarus bench failed at run time with a VVP ERROR line while vvp still exited 0. The bench uses an if/else chain instead, and alyra/bist.py fails a run on any VVP ERROR line or any output on stderr.
