@@ -92,14 +92,17 @@ def parse_case(name, text):
             continue
         if ERROR_LINE.match(line):
             raise BenchError(f"{name}: line {number}: {line[:100]}")
-        for word, pattern, found in (("reset", RESET_LINE, resets), ("run", RUN_LINE, runs), ("end", END_LINE, ends)):
-            if line.split(" ")[0] == word:
-                match = pattern.fullmatch(line)
-                if not match:
-                    raise BenchError(f"{name}: line {number}: garbled: {line[:100]}")
-                if match.group(1) != name:
-                    raise BenchError(f"{name}: line {number}: reports case {match.group(1)}")
-                found.append(match.groups()[1:])
+        kinds = {"reset": (RESET_LINE, resets), "run": (RUN_LINE, runs), "end": (END_LINE, ends)}
+        word = line.split(" ")[0]
+        if word not in kinds:
+            raise BenchError(f"{name}: line {number}: unread: {line[:100]}")
+        pattern, found = kinds[word]
+        match = pattern.fullmatch(line)
+        if not match:
+            raise BenchError(f"{name}: line {number}: garbled: {line[:100]}")
+        if match.group(1) != name:
+            raise BenchError(f"{name}: line {number}: reports case {match.group(1)}")
+        found.append(match.groups()[1:])
 
     if len(ends) != 1:
         raise BenchError(f"{name}: {len(ends)} end lines, the bench did not finish once")

@@ -121,7 +121,7 @@ def unselected_peak(time, waves, cycles):
 def access_times(time, waves, cycles, first_cycle=2):
     """Clock pin to dp_dout at vdd/2, for every bit that changes, from first_cycle on.
 
-    Returns a list of (cycle, bit, edge, seconds). A bit that should change
+    Returns a list of (cycle, bit, direction, seconds). A bit that should change
     and does not raises.
     """
     vdd = supply_level(waves)

@@ -29,8 +29,8 @@ DP_PINS = [f"dp_addr{bit}" for bit in range(4)]
 
 def cycles():
     """Eight cycles from an idle start: distinct words on rows whose addresses
-    differ in most bits, each write followed by a cycle whose inputs differ in
-    every bit that the write used, read back on both ports.
+    differ in most bits, each write followed by a cycle whose data and
+    direction differ from the write's, read back on both ports.
     """
     return [
         seq.Cycle(0, 0, 0, 0, 0),

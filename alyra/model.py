@@ -24,7 +24,7 @@ from . import checks
 from . import sequences as seq
 from . import stages
 from .sim_results import ResultError, netlists
-from .waves import WaveError, print_figures, read_wrdata
+from .waves import WaveError, print_figures, run_ngspice, signal
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -34,10 +34,10 @@ MODEL = ROOT / "model" / "alyra.sv"
 # Setup and hold in ns, the worst of the five corners in the datasheet's
 # section 1.1. proc_en is registered like an address bit.
 SETUP_HOLD = {
-    "SETUP_PROC_ADDR_NS": -0.013, "HOLD_PROC_ADDR_NS": 0.209,
-    "SETUP_PROC_DIN_NS":   0.135, "HOLD_PROC_DIN_NS":  0.045,
+    "SETUP_PROC_ADDR_NS": -0.012, "HOLD_PROC_ADDR_NS": 0.208,
+    "SETUP_PROC_DIN_NS":   0.136, "HOLD_PROC_DIN_NS":  0.056,
     "SETUP_PROC_WE_NS":    0.414, "HOLD_PROC_WE_NS":   0.204,
-    "SETUP_DP_ADDR_NS":    0.047, "HOLD_DP_ADDR_NS":   0.129,
+    "SETUP_DP_ADDR_NS":    0.069, "HOLD_DP_ADDR_NS":   0.129,
 }
 
 # -----------------------------------------------------------------------------
@@ -156,15 +156,8 @@ class Simulator:
             body = [retimed(line, stop) for line in body]
         lines = [title, f".include {self.header}", f".include {self.netlist}"] + body
         (folder / "run.sp").write_text("\n".join(lines) + "\n")
-        used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(folder / "run.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.seconds[name] = after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime
-        log = (folder / "run.log").read_text(errors="replace")
-        if done.returncode or re.search(r"(?im)^\s*error\b|simulation interrupted|timestep too small|doAnalyses", log):
-            raise WaveError(f"ngspice failed in {folder}: see run.log")
-        return read_wrdata(folder / "waves.dat")
+        self.seconds[name], waves = run_ngspice(folder)
+        return waves
 
 
 def retimed(line, stop):
@@ -193,9 +186,7 @@ def standby(simulate):
     vdd = checks.supply_level(waves)
     for name, want in (("one", 1), ("zero", 0)):
         for index in range(ARRAY_CELLS):
-            held = waves.get(f"x{name}{index}.q")
-            if held is None:
-                raise WaveError(f"x{name}{index}.q is not in the waveform file")
+            held = signal(waves, f"x{name}{index}.q")
             if (held[-1] > vdd / 2) != bool(want):
                 raise WaveError(f"the array cell x{name}{index} does not hold {want}")
     blocks = stages.standby_currents(time, waves, STANDBY_BLOCKS, *STANDBY_WINDOW)
@@ -215,23 +206,28 @@ def energies(proc, dp, blocks):
     """
     proc_standby = {ammeter: blocks[name] * count for ammeter, (name, count) in PROC_STANDBY.items()}
     dp_standby = {ammeter: blocks[name] * count for ammeter, (name, count) in DP_STANDBY.items()}
-    _, read1, write, read2, idle = stages.cycle_energies(*proc, PROC_EDGES, PROC_BLOCKS, proc_standby)
-    reads = stages.cycle_energies(*dp, DP_EDGES, DP_BLOCKS, dp_standby)
-    return {
-        "E_PROC_WRITE_PJ": write,
-        "E_PROC_READ_PJ": (read1 + read2) / 2,
-        "E_PROC_IDLE_PJ": idle,
-        "E_DP_READ_PJ": sum(reads) / len(reads),
-    }
+    proc_cycles = stages.cycle_energies(*proc, PROC_EDGES, PROC_BLOCKS, proc_standby)
+    dp_cycles = stages.cycle_energies(*dp, DP_EDGES, DP_BLOCKS, dp_standby)
+    return stages.operation_energies(proc_cycles, dp_cycles)
 
 
-def parameters(figures, vdd):
-    names = ("T_DP_CLOCK_NS", "T_DP_DECODE_NS", "T_DP_REPLICA_NS", "T_DP_OUTPUT_RISE_NS", "T_DP_OUTPUT_FALL_NS",
-             "T_PROC_CLOCK_NS", "T_PROC_DECODE_NS", "T_PROC_WINDOW_NS", "T_PROC_SENSE_NS",
-             "T_PROC_OUTPUT_RISE_NS", "T_PROC_OUTPUT_FALL_NS", "E_PROC_WRITE_PJ", "E_PROC_READ_PJ",
-             "E_PROC_IDLE_PJ", "E_DP_READ_PJ", "I_LEAK_NA", "I_LEAK_ARRAY_NA")
+TIMING_PARAMETERS = ("T_DP_CLOCK_NS", "T_DP_DECODE_NS", "T_DP_REPLICA_NS", "T_DP_OUTPUT_RISE_NS",
+                     "T_DP_OUTPUT_FALL_NS", "T_PROC_CLOCK_NS", "T_PROC_DECODE_NS", "T_PROC_WINDOW_NS",
+                     "T_PROC_SENSE_NS", "T_PROC_OUTPUT_RISE_NS", "T_PROC_OUTPUT_FALL_NS")
+POWER_PARAMETERS = ("E_PROC_WRITE_PJ", "E_PROC_READ_PJ", "E_PROC_IDLE_PJ", "E_DP_READ_PJ", "I_LEAK_NA",
+                    "I_LEAK_ARRAY_NA")
+
+
+def parameters(figures, vdd, power=False):
+    """The model's parameters. Every timing figure must be there, and with
+    power every energy and standby figure too, so that none falls back to
+    the model's default."""
+    names = TIMING_PARAMETERS + (POWER_PARAMETERS if power else ())
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise WaveError(f"no figure for {', '.join(missing)}")
     found = {"VDD_V": vdd}
-    found.update({name: figures[name] for name in names if name in figures})
+    found.update({name: figures[name] for name in names})
     found.update(SETUP_HOLD)
     return found
 
@@ -304,8 +300,7 @@ def stages_command(simulate, folder):
 
 
 def access_command(simulate, folder, model):
-    figures, proc, _ = timing(simulate)
-    write_parameters(folder, parameters(figures, checks.supply_level(proc[1])))
+    figures = stages_command(simulate, folder)
 
     cycles = seq.model_access_cycles()
     changes, _ = model("access", cycles)
@@ -313,10 +308,7 @@ def access_command(simulate, folder, model):
     reference = checks.access_times(time, waves, cycles, REFERENCE_FIRST_CYCLE)
     found = stages.access_errors(changes, reference, REFERENCE_FIRST_CYCLE)
 
-    figures["dp_access_error_pct"] = max(error for *_, error in found)
-    figures["model_dp_access_ns"] = max(delay for _, _, delay, _, _ in found) * 1e9
-    figures["reference_dp_access_ns"] = max(delay for _, _, _, delay, _ in found) * 1e9
-    figures["compared_changes"] = len(found)
+    figures.update(stages.access_summary(found))
     return figures
 
 
@@ -325,10 +317,8 @@ def power_command(simulate, folder, model):
     figures, proc, dp = timing(simulate, whole=True)
     figures.update(energies(proc, dp, blocks))
 
-    # every block once and the drawn column twelve times; the array in its worse stored state
-    figures["I_LEAK_NA"] = sum(count * blocks[name] for name, count in STANDBY_BLOCKS.items()) * 1e9
-    figures["I_LEAK_ARRAY_NA"] = max(arrays.values()) * BITS * 1e9
-    write_parameters(folder, parameters(figures, checks.supply_level(proc[1])))
+    figures.update(stages.standby_figures(blocks, STANDBY_BLOCKS, arrays, BITS))
+    write_parameters(folder, parameters(figures, checks.supply_level(proc[1]), power=True))
 
     window = [f"+power_from={POWER_FROM * 1e9:g}", f"+power_to={POWER_TO * 1e9:g}"]
     _, printed = model("power", seq.power_cycles(), window)

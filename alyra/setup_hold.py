@@ -14,15 +14,13 @@ offset of each side of each class is bisected STEPS times (default 5). Prints
 
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from .checks import supply_level as supply
-from .waves import WaveError, crossings, read_wrdata, signal, value_at
+from .waves import WaveError, crossings, print_figures, run_ngspice, signal, value_at
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "benches" / "blocks" / "setup_hold.sp"
@@ -302,15 +300,9 @@ class Simulator:
         (folder / "run.sp").write_text(f"{title}\n.include {self.header}\n.include {self.netlist}\n{body}")
         for name, text in (files or {}).items():
             (folder / name).write_text(text)
-        used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(folder / "run.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.seconds.append(after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime)
-        text = (folder / "run.log").read_text(errors="replace")
-        if done.returncode or re.search(r"(?im)^\s*error\b|simulation interrupted|timestep too small|doAnalyses", text):
-            raise WaveError(f"ngspice failed in {folder}: see run.log")
-        return read_wrdata(folder / "waves.dat")
+        seconds, waves = run_ngspice(folder)
+        self.seconds.append(seconds)
+        return waves
 
 
 def measure(simulate, steps):
@@ -351,8 +343,7 @@ def main(argv):
         print(f"error: setup_hold: {error}", file=sys.stderr)
         return 1
     print(f"* core seconds of each run: {', '.join(f'{seconds:.1f}' for seconds in simulate.seconds)}")
-    for key, value in result.items():
-        print(f"{key} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

@@ -8,9 +8,8 @@ import re
 import numpy as np
 
 from .checks import supply_level
+from .sequences import PERIOD
 from .waves import WaveError, crossings, signal
-
-PERIOD = 10e-9
 
 # A cycle's charge is taken from half a nanosecond before its clock edge to
 # half a nanosecond before the next, so every edge of the cycle falls inside.
@@ -292,6 +291,49 @@ def access_errors(model, reference, first_cycle):
         cycle, bit = min(compared)
         raise WaveError(f"cycle {cycle}: the model changes dp_dout{bit}, the transistors do not")
     return found
+
+
+def access_summary(found):
+    """The model bench's figures from access_errors: the largest error, the
+    longest access of each side, and how many changes were compared."""
+    if not found:
+        raise WaveError("no dp_dout change was compared")
+    return {
+        "dp_access_error_pct": max(error for *_, error in found),
+        "model_dp_access_ns": max(model for _, _, model, _, _ in found) * 1e9,
+        "reference_dp_access_ns": max(reference for _, _, _, reference, _ in found) * 1e9,
+        "compared_changes": len(found),
+    }
+
+
+def operation_energies(proc, dp):
+    """E_* parameters in pJ from the cycle energies of the processor stage
+    cycles (write, read, write, read, idle) and of the datapath reads.
+
+    The first write loads the data registers from their power-up state, so
+    only the second, which turns every bit over, stands for a write.
+    """
+    if len(proc) != 5 or not dp:
+        raise WaveError(f"{len(proc)} processor and {len(dp)} datapath cycles, expected 5 and at least 1")
+    _, read1, write, read2, idle = proc
+    return {
+        "E_PROC_WRITE_PJ": write,
+        "E_PROC_READ_PJ": (read1 + read2) / 2,
+        "E_PROC_IDLE_PJ": idle,
+        "E_DP_READ_PJ": sum(dp) / len(dp),
+    }
+
+
+def standby_figures(blocks, counts, arrays, bits):
+    """I_LEAK_NA, every block's standby current times its count, and
+    I_LEAK_ARRAY_NA, the worse stored state's per-bit current times bits."""
+    missing = [name for name in counts if name not in blocks]
+    if missing or not arrays:
+        raise WaveError(f"no standby current for {', '.join(missing) or 'the array'}")
+    return {
+        "I_LEAK_NA": sum(count * blocks[name] for name, count in counts.items()) * 1e9,
+        "I_LEAK_ARRAY_NA": max(arrays.values()) * bits * 1e9,
+    }
 
 
 def params_text(params, note):

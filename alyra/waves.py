@@ -3,6 +3,9 @@
 # =============================================================================
 
 import math
+import re
+import resource
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -148,3 +151,27 @@ def print_figures(figures):
     """Each figure as 'name = value', the form that signoff reads."""
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+
+
+# -----------------------------------------------------------------------------
+# Running ngspice
+# -----------------------------------------------------------------------------
+
+FAILED_RUN = re.compile(r"(?im)^\s*error\b|simulation interrupted|timestep too small|doAnalyses")
+
+
+def run_ngspice(folder):
+    """Runs folder/run.sp in batch mode and reads its waves.dat. Returns the
+    run's CPU seconds and the waveforms; a failed run raises."""
+    folder = Path(folder)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        with open(folder / "run.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise WaveError("ngspice is not installed") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime
+    if done.returncode or FAILED_RUN.search((folder / "run.log").read_text(errors="replace")):
+        raise WaveError(f"ngspice failed in {folder}: see run.log")
+    return seconds, read_wrdata(folder / "waves.dat")

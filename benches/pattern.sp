@@ -7,8 +7,8 @@
 * coarse solver for the long run
 * The pattern judges function only. reltol 4e-3 runs 1.2 times faster than
 * 2e-3 and gave the same 0 bit errors at every corner and the 0.96 V point.
-* vntol 0.1 mV and abstol 1 nA save a tenth of the Newton iterations, and
-* are far below a logic level or a cell's hold current.
+* vntol 0.1 mV and abstol 1 nA cut the transient time by about 12%, and are
+* far below a logic level or a cell's hold current.
 * A 500 ps step ceiling stopped the run with 'timestep too small' in a bench
 * buffer at sf and at 0.96 V.
 .option reltol=4e-3 vntol=1e-4 abstol=1e-9

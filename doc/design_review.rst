@@ -1,12 +1,10 @@
 ALYRA design review
 ===================
 
-The plan was reviewed against the specification before design work. Each
-finding below is a failing case that was worked through the plan, with the
-fix that the design carries and the bench that covers it. A second reading of
-the plan added cases 9 to 12, a review of the first cut cases 13 to 17, and
-the drawing of the column cases 19 to 23,
-and the last whole runs before release cases 24 to 28.
+Each finding below is a failing case, with the fix that the design carries
+and the bench, row or test that covers it. Cases 1 to 12 were found on the
+design before the first cut, 13 to 23 on the first cut and while the column
+was drawn, and 24 to 28 in the last whole runs before release.
 
 1. Findings
 -----------
@@ -52,24 +50,24 @@ The table lists every finding with its status in this release.
        inside the write cycles, faults aimed at short benches only, and the
        decoder and order benches run on the control blocks with lumped
        columns instead of the whole macro.
-     - each bench timed once at one corner, with the times and the whole
-       run's wall time in doc/datasheet.md.
+     - the time of every bench and the whole run's user and system time in
+       doc/datasheet.md section 9 (case 27).
    * - 5. The access budget does not add up and covers only -40 C.
      - minor
      - The datapath window is closed by a replica read column that tracks
        process, supply and temperature.
-     - access bench at ss, -40 C and 105 C, printing the window length and
-       the capture to precharge gap.
+     - access bench at ss, -40 C and 105 C (row dp_access), printing the
+       window length and the capture to precharge gap.
    * - 6. Leakage per bit has two readings.
      - minor
      - The row reads the cells and their bitlines per bit. The whole macro's
-       standby current per bit is to be reported beside it.
+       standby current per bit is reported beside it (case 24).
      - leakage bench at ff, 105 C, 1.32 V, and the standby bench (whole
        macro, clocks stopped) printed beside it as macro_standby.
    * - 7. The power budget leaves out the kit cells' internal energy.
      - minor
      - The power bench measures the macro's own supply with every kit cell in
-       place, and the data registers are clocked only on writes.
+       place.
      - power bench, which also prints the energy per cycle.
    * - 8. The write margin has no budget.
      - minor
@@ -92,7 +90,9 @@ The table lists every finding with its status in this release.
        its read stack at -4 sigma. Both loads come from the column's
        extraction (case 16).
      - replica block bench on the extracted column, project row
-       replica_margin at every corner.
+       replica_margin at every corner; the planted fault
+       tests/faults/short_replica_stack.patch, two devices shorted out of the
+       weak stack, fails replica_margin.
    * - 11. Input setup and hold times are neither stated nor measured.
      - serious
      - Setup and hold of every input are stated in the datasheet and
@@ -197,14 +197,15 @@ The table lists every finding with its status in this release.
      - minor
      - A two-stage done buffer. The rest of the gap is set by the replica
        margin, which is not traded.
-     - access bench at ss; three attempts in doc/design_notes.md section 7.
+     - access bench at ss, stretch row dp_access_fast; three attempts in
+       doc/design_notes.md section 7.
    * - 24. The leakage row counts only the cells, so nothing shows what the
        whole macro draws with its clocks stopped.
      - minor
      - The standby bench holds the whole macro at ff, 1.32 V and 105 C with
        both clocks stopped and prints its current per bit beside leakage.
-     - standby bench, row macro_standby at ff and 105 C (printed, gates
-       nothing).
+     - standby bench, stretch row macro_standby at ff and 105 C: missed at
+       19.4 nA per bit against 5 nA, printed and listed in signoff/pending.
    * - 25. The read margin is the thinnest margin and the write margin the
        widest.
      - serious
@@ -221,8 +222,8 @@ The table lists every finding with its status in this release.
        (benches/lib/ramp_breakpoints.sp).
      - pattern at every corner and at 0.96 V, kit_register_inputs at ff and
        ss, all in CI.
-   * - 27. CI runs over the 200 core-minutes that a 2-core machine allows in
-       120 minutes.
+   * - 27. CI runs over the project's budget of 200 core-minutes, which keeps
+       a 2-core machine inside CI's 120 minutes.
      - serious
      - Decoder and order benches on the control blocks with lumped columns,
        words folded into the pattern, the pattern at reltol 4e-3 (0 bit

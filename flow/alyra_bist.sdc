@@ -14,7 +14,7 @@ current_design alyra_bist
 
 set clk_period           10.0
 set macro_setup_ns       0.414
-set macro_hold_ns        0.209
+set macro_hold_ns        0.208
 set start_launch_max_ns  2.0
 set output_load_pf       0.010
 

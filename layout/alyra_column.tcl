@@ -45,7 +45,7 @@ proc pin {name layer x1 y1 x2 y2} {
 # vdd contacts with both ties on the top edge. Contacts on an edge are drawn
 # whole, so that the mirrored neighbour draws the same cut over them.
 
-# The width leaves 0.51 and 0.75 um between rbl and its vss shields: at
+# The width leaves 0.44 and 0.75 um between rbl and its vss shields: at
 # 0.21 um their sidewall coupling gave rbl twice its estimated load.
 set cell_h 3.14
 set cell_w 6.00

@@ -12,8 +12,8 @@
 
 module alyra #(
     // Placeholder defaults: plausible typical-corner figures (tt, 1.2 V,
-    // 27 C) chosen by hand, not from a run. Every bench overrides them with
-    // the alyra_params.svh that the model bench writes from its block runs.
+    // 27 C) chosen by hand, not from a run. Benches override them through an
+    // alyra_params.svh; the model bench writes one from its block runs.
     parameter real VDD_V                 = 1.2,
     parameter real T_DP_CLOCK_NS         = 0.40,   // dp_clk pin to the datapath registers' outputs
     parameter real T_DP_DECODE_NS        = 0.55,   // registers to the replica word line at half supply
@@ -28,13 +28,13 @@ module alyra #(
     parameter real T_PROC_OUTPUT_FALL_NS = 0.28,   // sense output to a falling proc_dout pin
     // Setup and hold: the datasheet's worst figure over its five corners
     // (datasheet section 1.1), not a run's.
-    parameter real SETUP_PROC_ADDR_NS    = -0.013, // proc_addr and proc_en against proc_clk
-    parameter real HOLD_PROC_ADDR_NS     = 0.209,
-    parameter real SETUP_PROC_DIN_NS     = 0.135,  // proc_din against proc_clk
-    parameter real HOLD_PROC_DIN_NS      = 0.045,
+    parameter real SETUP_PROC_ADDR_NS    = -0.012, // proc_addr and proc_en against proc_clk
+    parameter real HOLD_PROC_ADDR_NS     = 0.208,
+    parameter real SETUP_PROC_DIN_NS     = 0.136,  // proc_din against proc_clk
+    parameter real HOLD_PROC_DIN_NS      = 0.056,
     parameter real SETUP_PROC_WE_NS      = 0.414,  // proc_we against proc_clk
     parameter real HOLD_PROC_WE_NS       = 0.204,
-    parameter real SETUP_DP_ADDR_NS      = 0.047,  // dp_addr against dp_clk
+    parameter real SETUP_DP_ADDR_NS      = 0.069,  // dp_addr against dp_clk
     parameter real HOLD_DP_ADDR_NS       = 0.129,
     // Energy and leakage (placeholders, as above)
     parameter real E_PROC_WRITE_PJ       = 1.6,    // one processor write cycle

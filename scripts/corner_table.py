@@ -11,6 +11,7 @@ is shown. Exits non-zero on a missing file, an unknown row or a garbled line.
 """
 
 import csv
+import math
 import re
 import sys
 import tomllib
@@ -69,6 +70,8 @@ def read_values(path, limits):
             figure = float(value)
         except ValueError as error:
             raise TableError(f"{path}:{number}: value {value!r}") from error
+        if not math.isfinite(figure):
+            raise TableError(f"{path}:{number}: value {value!r} is not finite")
         corner, point = split_where(where)
         points = table.setdefault(row, {}).setdefault(corner, {})
         worse = max if limits[row][0] == "max" else min

@@ -577,7 +577,9 @@ def report(runs, crossings, matches, agreed, facts):
             "Where a crossing is a point that a locked row of signoff/alyra.toml already runs, that row was run "
             f"again at its own corners (`signoff sim {LOCKED} BENCH --corner NAMES -j 1`) in the same "
             f"invocation. Each crossing's values equal the locked run's to a relative {AGREEMENT:g}, and the script "
-            "fails where they do not. The cell rows give mean - 3 sigma over their 30 samples in both.",
+            "fails where they do not."
+            + (" The cell rows give mean - 3 sigma over their 30 samples in both."
+               if any(row.samples for row, *_ in agreed) else ""),
             "",
             "| Row | Crossing | Locked run | Locked figure | Crossing figure |",
             "|---|---|---|---|---|",

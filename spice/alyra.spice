@@ -34,8 +34,10 @@ xdecoder_dp daddr0 daddr1 daddr2 daddr3 denable
 xreplica rwl_replica pre_d_b done vdd vss alyra_replica
 
 * estimated wire loads
-* Each of these lines crosses the twelve columns, about 60 um of Metal2 or Metal3 at
-* 0.18 fF/um. They stand in until the macro is drawn.
+* They were sized for the run of each line across the twelve columns, about 60 um
+* at 0.18 fF/um, before the column was drawn. Each column's extraction now carries
+* its own piece of that run, so they are kept for the undrawn route from the control
+* blocks to the array, and as margin, until the macro is drawn.
 cwire_capture  capture  vss  10.8f
 cwire_pre_d_b  pre_d_b  vss  10.8f
 cwire_pre_p_b  pre_p_b  vss  10.8f

@@ -9,7 +9,7 @@
 + vdd vss
 
 * clock and ties
-* buf_4 because twenty registers load the clock, and its delay adds to the hold of
+* buf_4 because nineteen registers load the clock, and its delay adds to the hold of
 * every input.
 xclock       clk         proc_clk                       vdd vss sg13g2_buf_4
 xtie_high    high                                       vdd vss sg13g2_tiehi
@@ -33,7 +33,8 @@ xreplica_pd  replica     low  unused0  replica_pd  unused2  unused3  vdd vss aly
 creplica_pd  replica_pd  vss  10f
 
 * data registers
-* Each keeps its word through its scan input and takes the ungated clock. A clock
+* Each keeps its word through D, loads proc_din through its scan input on a write,
+* and takes the ungated clock. A clock
 * gate in front of them adds 0.2 to 0.48 ns, more than a user register's clock to
 * pin, and the next cycle's word is then written.
 * The word loads whenever proc_we is high, so proc_en has one register to meet. A

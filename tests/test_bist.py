@@ -170,6 +170,16 @@ def test_simulator_error_fails():
         parse_case("good", text)
 
 
+@pytest.mark.parametrize("extra", [
+    "WARNING: model/alyra.sv:134: alyra: a processor hold ends before the window",
+    "some stray text",
+])
+def test_unread_line_fails(extra):
+    text = output("good", [GOOD, GOOD]).replace("end case=", f"{extra}\nend case=", 1)
+    with pytest.raises(BenchError, match="unread"):
+        parse_case("good", text)
+
+
 def test_unknown_case_name_fails():
     with pytest.raises(BenchError):
         parse_case("stuck_at_2", output("stuck_at_2", [CAUGHT, GOOD]))

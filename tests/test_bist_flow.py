@@ -12,7 +12,7 @@ HEADER = """OpenROAD 26Q2
 [INFO ORD-0030] Using 1 thread(s).
 value clk_period 10.0
 value macro_setup_ns 0.414
-value macro_hold_ns 0.209
+value macro_hold_ns 0.208
 """
 
 TABLE = """Group                                    Slack
@@ -67,7 +67,7 @@ def test_routed_run_figures():
     assert result["hold_slack_ns"] == pytest.approx(0.0467, abs=1e-9)
     assert result["setup_slack_fast_ns"] == pytest.approx(5.0323, abs=1e-9)
     assert result["hold_slack_slow_ns"] == pytest.approx(0.2842, abs=1e-9)
-    assert result["output_launch_fast_ns"] == pytest.approx(0.2557, abs=1e-9)
+    assert result["output_launch_fast_ns"] == pytest.approx(0.0467 + 0.208, abs=1e-9)
     assert result["output_launch_slow_ns"] == pytest.approx(1.1911, abs=1e-9)
     assert result["bench_launch_ns"] == KIT_CLOCK_TO_OUTPUT_NS
     assert result["violations"] == 0
@@ -140,7 +140,7 @@ def test_garbled_slack_fails():
 
 def test_garbled_value_fails():
     with pytest.raises(FlowError):
-        parse_report(report().replace("value macro_hold_ns 0.209", "value macro_hold_ns 0,209"))
+        parse_report(report().replace("value macro_hold_ns 0.208", "value macro_hold_ns 0,208"))
 
 
 def test_repeated_table_fails():

@@ -74,6 +74,7 @@ def test_a_supply_other_than_the_margin_rows_is_shown():
     "leakage,ff temp=105,4.3,nA\n",
     "leakage,xx temp=105,4.3,nA,schematic\n",
     "power,tt,0.37,mW,schematic\n",
+    "leakage,ff temp=105,nan,nA,schematic\n",
     "",
 ])
 def test_garbled_values_fail(tmp_path, limits, body):

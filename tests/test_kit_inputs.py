@@ -12,17 +12,19 @@ from alyra.waves import WaveError
 from synthetic import ideal, ramp, write_wrdata
 
 
-def with_pins(cycles, delay=0.3e-9):
-    """Ideal macro waveforms with every input moving delay after its edge."""
+def with_pins(cycles, delay=0.3e-9, delays=None):
+    """Ideal macro waveforms with every input moving delay after its edge,
+    or the delay that delays gives for its pin."""
     time, waves = ideal(cycles)
     vdd = waves["vdd"][0]
     levels = seq._bits(cycles)
     for pin in kit.PROC_PINS + kit.DP_PINS:
+        delay_of_pin = (delays or {}).get(pin, delay)
         values = np.zeros_like(time)
         level = 0
         for index, wanted in enumerate(levels[pin]):
             if wanted != level:
-                values = values + ramp(time, seq.edge_time(index - 1) + delay, 0, (wanted - level) * vdd)
+                values = values + ramp(time, seq.edge_time(index - 1) + delay_of_pin, 0, (wanted - level) * vdd)
                 level = wanted
         waves[pin] = values
     return time, waves
@@ -70,6 +72,15 @@ def test_ideal_run_has_no_errors():
     assert result["bit_errors"] == 0
     assert result["checked_bits"] == 132
     assert result["input_launch_min_ns"] == pytest.approx(0.3, abs=0.002)
+
+
+@pytest.mark.parametrize("early, late", [("proc_we", "dp_addr0"), ("dp_addr0", "proc_we")])
+def test_launch_range_takes_the_earliest_and_latest_pin_in_either_order(early, late):
+    cycles = kit.cycles()
+    time, waves = with_pins(cycles, delays={early: 0.15e-9, late: 0.6e-9})
+    result = kit.figures(time, waves, cycles)
+    assert result["input_launch_min_ns"] == pytest.approx(0.15, abs=0.002)
+    assert result["input_launch_max_ns"] == pytest.approx(0.6, abs=0.002)
 
 
 def test_word_written_late_is_counted():

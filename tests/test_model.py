@@ -14,6 +14,8 @@ from pathlib import Path
 
 import pytest
 
+from alyra import model as bench
+
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "alyra.sv"
 BENCHES = ROOT / "tests" / "model"
@@ -165,6 +167,13 @@ def test_default_setup_hold_are_the_datasheet_worst(tmp_path):
         pin, setup, hold = line.split()
         got[pin] = (float(setup), float(hold))
     assert got == datasheet_worst()
+
+
+def test_model_bench_writes_the_datasheet_worst():
+    pins = {"proc_addr": "PROC_ADDR", "proc_din": "PROC_DIN", "proc_we": "PROC_WE", "dp_addr": "DP_ADDR"}
+    written = {pin: (bench.SETUP_HOLD[f"SETUP_{name}_NS"], bench.SETUP_HOLD[f"HOLD_{name}_NS"])
+               for pin, name in pins.items()}
+    assert written == datasheet_worst()
 
 
 # -----------------------------------------------------------------------------

@@ -432,3 +432,75 @@ def test_testbench_without_parameter_file_fails(tmp_path):
 def test_missing_model_fails(tmp_path):
     with pytest.raises(WaveError):
         model.Icarus(tmp_path, tmp_path / "alyra.sv")
+
+
+# -----------------------------------------------------------------------------
+# Model bench figures
+# -----------------------------------------------------------------------------
+
+def test_access_summary_known_answer():
+    found = [(2, 0, 2.2e-9, 2.0e-9, 10.0), (2, 1, 2.1e-9, 2.1e-9, 0.0)]
+    summary = stages.access_summary(found)
+    assert summary == {"dp_access_error_pct": 10.0, "model_dp_access_ns": pytest.approx(2.2),
+                       "reference_dp_access_ns": pytest.approx(2.1), "compared_changes": 2}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_access_summary_takes_each_worst_in_either_order(order):
+    found = [(2, 0, 2.4e-9, 2.0e-9, 20.0), (2, 1, 2.3e-9, 2.5e-9, 8.0)][::order]
+    summary = stages.access_summary(found)
+    assert summary["dp_access_error_pct"] == 20.0
+    assert summary["model_dp_access_ns"] == pytest.approx(2.4)
+    assert summary["reference_dp_access_ns"] == pytest.approx(2.5)
+
+
+def test_access_summary_needs_a_change():
+    with pytest.raises(WaveError):
+        stages.access_summary([])
+
+
+def test_operation_energies_take_the_second_write():
+    energies = stages.operation_energies([9.0, 2.0, 3.0, 4.0, 0.5], [1.0, 2.0])
+    assert energies == {"E_PROC_WRITE_PJ": 3.0, "E_PROC_READ_PJ": 3.0, "E_PROC_IDLE_PJ": 0.5, "E_DP_READ_PJ": 1.5}
+
+
+@pytest.mark.parametrize("proc, dp", [([1.0, 2.0, 3.0, 4.0], [1.0]), ([1.0, 2.0, 3.0, 4.0, 5.0], [])])
+def test_operation_energies_need_every_cycle(proc, dp):
+    with pytest.raises(WaveError):
+        stages.operation_energies(proc, dp)
+
+
+@pytest.mark.parametrize("arrays", [{"ones": 4e-12, "zeros": 3e-12}, {"ones": 3e-12, "zeros": 4e-12}])
+def test_standby_figures_take_the_worse_array_in_either_order(arrays):
+    figures = stages.standby_figures({"a": 10e-9, "b": 2e-9}, {"a": 1, "b": 12}, arrays, 192)
+    assert figures["I_LEAK_NA"] == pytest.approx(34.0)
+    assert figures["I_LEAK_ARRAY_NA"] == pytest.approx(4e-12 * 192 * 1e9)
+
+
+def test_standby_figures_need_every_block():
+    with pytest.raises(WaveError):
+        stages.standby_figures({"a": 10e-9}, {"a": 1, "b": 12}, {"ones": 1e-12}, 192)
+
+
+def test_parameters_need_every_timing_figure():
+    figures = {name: 0.5 for name in model.TIMING_PARAMETERS}
+    assert model.parameters(figures, 1.2)["VDD_V"] == 1.2
+    del figures["T_PROC_SENSE_NS"]
+    with pytest.raises(WaveError, match="T_PROC_SENSE_NS"):
+        model.parameters(figures, 1.2)
+
+
+def test_power_parameters_need_every_energy():
+    figures = {name: 0.5 for name in model.TIMING_PARAMETERS + model.POWER_PARAMETERS}
+    assert model.parameters(figures, 1.2, power=True)["I_LEAK_ARRAY_NA"] == 0.5
+    del figures["E_PROC_IDLE_PJ"]
+    with pytest.raises(WaveError, match="E_PROC_IDLE_PJ"):
+        model.parameters(figures, 1.2, power=True)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    from alyra import waves
+    (tmp_path / "run.sp").write_text("* deck\n.end\n")
+    monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
+    with pytest.raises(WaveError, match="not installed"):
+        waves.run_ngspice(tmp_path)

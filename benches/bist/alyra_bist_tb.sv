@@ -29,7 +29,7 @@ module alyra_bist_tb;
     logic [11:0] dp_dout;
 
     // The controller's outputs reach the macro one kit register's clock to
-    // output present the edge, so the model's hold check sees what silicon would.
+    // output after the edge, so the model's hold check sees what silicon would.
     wire         proc_en;
     wire         proc_we;
     wire [3:0]   proc_addr;

@@ -36,7 +36,7 @@ The table below lists every row of the specification with its figure in this rel
 | Whole-array pattern with collisions, 100 MHz | 0 bit errors | 0 bit errors of 1,308 checked at tt, ss, ff, sf and fs, with partial overwrites by distinct words | pattern, every corner, extracted column |
 | Leakage per bit, ff, 1.32 V, 105 C | at most 5 nA | 4.35 nA, every cell at 1 (the worse state) | leakage, extracted cell |
 | Supply power, tt, 1.2 V, 27 C, 100 MHz | at most 0.4 mW | 0.373 mW, with toggling data on written rows | power, extracted column |
-| Whole-macro standby current per bit, ff, 1.32 V, 105 C (printed beside leakage) | none; printed against 5 nA | 19.4 nA per bit | standby, extracted column |
+| Stretch: whole-macro standby current per bit, ff, 1.32 V, 105 C (printed beside leakage) | at most 5 nA | 19.4 nA per bit, missed; most of it is the kit registers, gates and word-line drivers | standby, extracted column |
 | Model datapath access against the extracted transistors, every corner | within 10% | 0.96% (sf) | model, stage runs and a whole-macro reference, extracted column |
 | Model supply power, tt (printed beside power) | at most 0.4 mW | 0.376 mW | model_power, model |
 | Model leakage per bit, ff, 1.32 V, 105 C (printed beside leakage) | at most 5 nA | 4.35 nA | model_power, model |
@@ -49,7 +49,7 @@ The table below lists every row of the specification with its figure in this rel
 
 The project adds rows of its own, all met at every corner of their benches: setup and hold of every input below a kit register's clock to pin (worst hold 0.088 ns at ff), 0 bit errors with every input launched by a kit register at ff and ss, the control order (decoder and order), a -4 sigma cell writing and reading within the processor windows (proc_timing), a replica at least 1.5 times slower than a -4 sigma read stack on the extracted rbl (replica), and the datapath control's recovery from every power-up state (control_dp). The drawn column is DRC and LVS clean and passes its own bench at tt, ss and ff (signoff/alyra_column.toml). Every block also meets its rows at eight crossings of the supply, temperature and process ranges (doc/crossings.md, outside CI).
 
-Four planted faults run in CI, each a patch applied to a copy: a slip in the drawing script (caught by the kit's DRC), the processor precharge turned back on from the window end instead of its later tap (precharge_after_wordline), a net label that shorts two devices out of the replica's weak stack, which moves the model's replica stage (replica_margin), and a March element that counts up instead of down (bist_bench). signoff/pending holds the 3 ns access stretch with its best figure and a tool row: the kit's KLayout deck does not check a wide line's space against a wide neighbour, so the project's rule script (alyra/rules.py, run by `make test`) stands in for it. The datasheet (doc/datasheet.md) gives the pins with setup and hold, the collisions, every row at each corner, the timing of each port, energy and leakage, the model, the self-test controller, the layout and the run times.
+Four planted faults run in CI, each a patch applied to a copy: a slip in the drawing script (caught by the kit's DRC), the processor precharge turned back on from the window end instead of its later tap (precharge_after_wordline), a net label that shorts two devices out of the replica's weak stack, which moves the model's replica stage (replica_margin), and a March element that counts up instead of down (bist_bench). signoff/pending holds the 3 ns access stretch and the whole-macro standby stretch with their best figures, and a tool row: the kit's KLayout deck does not check a wide line's space against a wide neighbour, so the project's rule script (alyra/rules.py, run by `make test`) stands in for it. The datasheet (doc/datasheet.md) gives the pins with setup and hold, the collisions, every row at each corner, the timing of each port, energy and leakage, the model, the self-test controller, the layout and the run times.
 
 ## 3. Building and testing
 

@@ -1,6 +1,6 @@
 # ALYRA bit cell sizing
 
-The ALYRA bit cell, alyra_cell, is an eight-transistor cell. A six-transistor core with access gates on wl serves the processor port on bl and blb, and a two-transistor read stack serves the datapath port on rbl. The processor port is sized with the sense-current discharge model and the cell-ratio design chart of the colour palette thesis, section 5.6. The read stack drives no current into q or qb, so the single-port chart applies unchanged. The chosen cell has access gates of 0.15/0.13 um and pull-downs of 0.50/0.13 um. Every figure below comes from the schematic netlist of the cell or from the sweep copy described in section 4.
+The ALYRA bit cell, alyra_cell, is an eight-transistor cell. A six-transistor core with access gates on wl serves the processor port on bl and blb, and a two-transistor read stack serves the datapath port on rbl. The processor port is sized with the sense-current discharge model and the cell-ratio design chart of the colour palette thesis, section 5.6. The read stack drives no current into q or qb, so the single-port chart applies unchanged. The chosen cell has access gates of 0.15/0.13 um and pull-downs of 0.50/0.13 um. Every figure below comes from the schematic netlist of the cell or from the sweep copy described in section 4, except the extracted column of the table in section 1.
 
 ## 1. Cell
 
@@ -164,7 +164,7 @@ The settled cell gives the figures below, from 30 samples at every corner. The e
 
 | Row | Limit | Schematic | Extracted | Worst corner | Run |
 |---|---|---|---|---|---|
-| read_margin, mean - 3 sigma | at least 60 mV | 97.0 mV | 105.7 mV | ff, 105 C | `signoff run` of `.ci/run` (schematic, previous release; extracted, this release) |
+| read_margin, mean - 3 sigma | at least 60 mV | 97.0 mV | 105.7 mV | ff, 105 C | `signoff run` of `.ci/run` (schematic at commit f4c91c3; extracted at commit 15963dc) |
 | write_margin, mean - 3 sigma | at least 100 mV | 265.3 mV | 275.1 mV | ss, -40 C | as above |
 | write_margin at sf, mean - 3 sigma | at least 100 mV | | 287.4 mV | sf, -40 C | as above |
 | leakage per bit, worst stored state | at most 5 nA | 4.36 nA | 4.35 nA | ff, 1.32 V, 105 C, every cell at 1 | as above |

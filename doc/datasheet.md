@@ -1,6 +1,6 @@
 # ALYRA datasheet
 
-ALYRA is a 16-word by 12-bit dual-port register file for IHP SG13G2 at 1.2 V, with a read-write port for the management processor and a read-only port for the lane datapath. The bit column is drawn in Magic and every whole-array bench simulates its extraction. The bit cell's margins and leakage come from the cell's own extraction. The control blocks, row decoders and replica column are schematics, and the lines that cross the twelve columns carry estimated wire loads. A timed real-number SystemVerilog model (model/alyra.sv) composes stage delays and energies that the model bench measures on those blocks at each corner, and a March C- self-test controller (rtl/alyra_bist.sv) tests the array through the processor port. Every figure below says whether it comes from the model, a schematic or an extracted layout, and names the run that made it.
+ALYRA is a 16-word by 12-bit dual-port register file for IHP SG13G2 at 1.2 V, with a read-write port for the management processor and a read-only port for the lane datapath. The bit column is drawn in Magic and every whole-array bench simulates its extraction. The bit cell's margins and leakage come from the cell's own extraction. The control blocks, row decoders and replica column are schematics, and the five control lines that cross the columns (capture, pre_d_b, pre_p_b, read and write) carry 10.8 fF each of estimated wire for their undrawn route from the control blocks, beside the wiring that each column's extraction holds. A timed real-number SystemVerilog model (model/alyra.sv) composes stage delays and energies that the model bench measures on those blocks at each corner, and a March C- self-test controller (rtl/alyra_bist.sv) tests the array through the processor port. Every figure below says whether it comes from the model, a schematic or an extracted layout, and names the run that made it.
 
 ## 1. Pins
 
@@ -21,15 +21,15 @@ The macro has the pins below. Inputs are sampled on the rising edge of their por
 
 ### 1.1 Setup and hold
 
-Every input register is clocked from one buffer on its port clock, with no gate. The table below gives setup and hold against the clock pin at half supply, from the setup_hold bench (both control blocks with their loads, schematic) in single-corner `signoff sim` runs at commit dd4a623. Each figure is the last passing point of a bisection, so it overstates the true value by at most 22 ps (setup) or 14 ps (hold). A negative setup means that the input may change up to that long after the edge. proc_en is registered like an address bit and has the proc_addr figures.
+Every input register is clocked from one buffer on its port clock, with no gate. The table below gives setup and hold against the clock pin at half supply, from the setup_hold bench (both control blocks with their loads, schematic) in the `signoff run` of section 9. Each figure is the last passing point of a bisection, so it overstates the true value by at most 22 ps (setup) or 14 ps (hold). A negative setup means that the input may change up to that long after the edge. proc_en is registered like an address bit and has the proc_addr figures.
 
 | Corner | proc_addr, proc_en setup / hold (ns) | proc_din setup / hold (ns) | proc_we setup / hold (ns) | dp_addr setup / hold (ns) | Kit register clock to pin (ns) |
 |---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | -0.020 / 0.129 | 0.087 / 0.033 | 0.258 / 0.136 | 0.044 / 0.089 | 0.233 |
-| ss, 1.08 V, -40 C | -0.013 / 0.209 | 0.135 / 0.045 | 0.414 / 0.204 | 0.047 / 0.129 | 0.380 |
-| ff, 1.32 V, -40 C | -0.023 / 0.088 | 0.039 / 0.020 | 0.169 / 0.079 | 0.018 / 0.062 | 0.154 |
-| sf, 1.08 V, -40 C | -0.018 / 0.180 | 0.110 / 0.043 | 0.325 / 0.173 | 0.045 / 0.112 | 0.302 |
-| fs, 1.08 V, 105 C | -0.037 / 0.155 | 0.111 / 0.019 | 0.304 / 0.150 | 0.047 / 0.090 | 0.298 |
+| tt, 1.2 V, 27 C | -0.020 / 0.129 | 0.087 / 0.034 | 0.236 / 0.136 | 0.043 / 0.090 | 0.233 |
+| ss, 1.08 V, -40 C | -0.012 / 0.208 | 0.136 / 0.044 | 0.414 / 0.204 | 0.069 / 0.129 | 0.379 |
+| ff, 1.32 V, -40 C | -0.024 / 0.088 | 0.039 / 0.021 | 0.168 / 0.079 | 0.018 / 0.062 | 0.154 |
+| sf, 1.08 V, -40 C | -0.017 / 0.180 | 0.111 / 0.056 | 0.325 / 0.173 | 0.045 / 0.112 | 0.302 |
+| fs, 1.08 V, 105 C | -0.037 / 0.155 | 0.112 / 0.019 | 0.304 / 0.150 | 0.047 / 0.089 | 0.298 |
 
 The last column is the clock to pin of a kit register (sg13g2_dfrbp_1 through a sg13g2_buf_1) on the same clock. It exceeds the worst hold at every corner, so a user's register on the port clock needs no hold buffer. The worst hold at ff is 0.088 ns.
 
@@ -75,7 +75,7 @@ The table below gives each row of the specification with the worst figure found,
 | bist_setup_slack, 5% derate | at least 0 ns | 5.653 ns | slow corner | bist_flow | OpenROAD flow |
 | bist_hold_slack, 5% derate | at least 0 ns | 0.046 ns | fast corner | bist_flow | OpenROAD flow |
 | stretch: pattern at 0.96 V, 0 C | 0 | 0 of 1,308 bits wrong, met | ss, 0.96 V, 0 C | pattern | extracted column |
-| stretch: dp_access | at most 3 ns | 3.62 ns | ss, -40 C | access | extracted column |
+| stretch: dp_access | at most 3 ns | 3.62 ns, missed | ss, -40 C | access | extracted column |
 
 The project adds the rows below. Each holds at every corner of its bench, and the table gives the worst figure.
 
@@ -97,7 +97,7 @@ The project adds the rows below. Each holds at every corner of its bench, and th
 | model_leakage (printed beside leakage) | at most 5 nA | 4.35 nA | ff, 105 C | model_power | model |
 | column_function, bit errors | 0 | 0 | tt, ss, ff | column (signoff/alyra_column.toml) | extracted column |
 
-The pattern checks 1,308 output bits over its 68 cycles. In its inverse phase, rows 5, 10, 3 and 12 are first written with words whose column signatures all differ and then with the inverse, each write during a datapath read of the same row. The first read checks the bits that the distinct word leaves unchanged and the second the bits that it changed, so every bit of each distinct word is read at every corner. The leakage figure is the worse of a column of ones and a column of zeros, each counting the cell supply and the three bitlines. The whole macro's standby current at ff, 1.32 V and 105 C, with both clocks stopped, is printed beside it as macro_standby (19.4 nA per bit). Most of it is the kit registers, gates and word-line drivers, which the leakage row does not count.
+The pattern checks 1,308 output bits over its 68 cycles. In its inverse phase, rows 5, 10, 3 and 12 are first written with words whose column signatures all differ and then with the inverse, each write during a datapath read of the same row. The first read checks the bits that the distinct word leaves unchanged and the second the bits that it changed, so every bit of each distinct word is read at every corner. The leakage figure is the worse of a column of ones and a column of zeros, each counting the cell supply and the three bitlines. The whole macro's standby current at ff, 1.32 V and 105 C, with both clocks stopped, is printed beside it as the stretch row macro_standby, at most 5 nA, which is missed at 19.4 nA per bit and stands in signoff/pending. Most of it is the kit registers, gates and word-line drivers, which the leakage row does not count.
 
 The proc_timing bench hangs two slow cells on a column's bitlines, driven by the processor control block and row decoder. One has every device 4 sigma against a write, and its flip must come before its word line falls. The other has its access gate and pull-down 4 sigma weak, and its bitline must reach a sense trip lowered by the inverter's own 4 sigma, plus the latch delay, before the read window closes. The replica bench hangs a read stack at -4 sigma on the extracted column's rbl and compares its fall to the sense trip with the replica's.
 
@@ -221,6 +221,8 @@ The long record, `make record PARAMS=FILE`, runs 100,000 processor cycles of ran
 
 rtl/alyra_bist.sv is a synthesisable March C- controller on the processor port. doc/bist.md gives its pins, reset, the six March elements and its timing; in short, it has clk (the macro's proc_clk), an asynchronous active-low rst_n, start, and the flags done and fail, and drives proc_en, proc_we, proc_addr and proc_din from its own registers while it compares proc_dout. A run takes 162 cycles from the edge that samples start to done, 1.62 us at 100 MHz, and leaves the array at 0x000.
 
+The self-test rows of the `signoff run` of section 9 are below.
+
 | Row | Limit | Figure | Bench, source |
 |---|---|---|---|
 | bist_bench: failures | 0 | 0; every one of 10 planted array faults sets fail, and two good runs pass | bist_sim, the model on tt stage runs |
@@ -233,7 +235,7 @@ bist_sim runs its own stage runs at tt, writes the model's parameters from them,
 
 ## 8. Layout
 
-The bit column is drawn by layout/alyra_column.tcl under the kit's ordinary rules: 16 cells mirrored in pairs, the precharge of bl, blb and rbl, the write driver, both sense paths, and substrate and well ties. The cell is its own subcell, 6.0 um wide. signoff/alyra_column.toml judges it with the kit's DRC and LVS decks and runs the column bench on its extraction at tt, ss and ff, and `make rules` measures the latch-up tie distance (LU.b) and the wide-line spacing rules on it. The figure below is drawn by `python3 scripts/plot_layout.py` from the built GDS.
+The bit column is drawn by layout/alyra_column.tcl under the kit's ordinary rules: 16 cells mirrored in pairs, the precharge of bl, blb and rbl, the write driver, both sense paths, and substrate and well ties. The cell is its own subcell, 6.0 um wide. signoff/alyra_column.toml judges it with the kit's DRC and LVS decks and runs the column bench on its extraction at tt, ss and ff, and `make rules` measures the latch-up tie distance (LU.b) and the wide-line spacing rules on it. The table gives the column's figures from the build of the `signoff run` of section 9: its area from signoff's figures, the tie distance from `make rules` (alyra/rules.py) and the rbl load from the column's extraction (alyra/replica_load.py). The figure below the table is drawn by `python3 scripts/plot_layout.py` from the built GDS.
 
 | Item | Value |
 |---|---|
@@ -246,7 +248,7 @@ The bit column is drawn by layout/alyra_column.tcl under the kit's ordinary rule
 
 ## 9. Bench run times
 
-The table below gives each bench's time in the `signoff run` of `.ci/run` on a clean clone of commit 15963dc, over all its corners and samples, from the times of each run folder's deck and log. Every run is one ngspice thread on its own core, so its wall time is its CPU time. The model, model_power and bist_sim runs include their own stage decks, and bist_flow is the OpenROAD flow. The time-out of each bench (minutes in signoff/alyra.toml) is at least 2.8 times its longest run.
+The table below gives each bench's time in the `signoff run` of `.ci/run` on a clean clone of commit 15963dc, over all its corners and samples, from the times of each run folder's deck and log. Every run is one ngspice thread on its own core, so its wall time is its CPU time. The model, model_power and bist_sim runs include their own stage decks, and bist_flow is the OpenROAD flow. The time-out of each bench (minutes in signoff/alyra.toml) is at least 2.7 times its longest run.
 
 | Bench | Runs | CPU minutes, all runs | Longest run, minutes |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # ALYRA design notes
 
-Each entry is a design failure met on the way, with its cause and the fix that the design now carries. Every figure here comes from a schematic run of the bench named beside it, or of the block bench of the same block in benches/blocks/.
+Each entry is a design failure met on the way, with its cause and the fix that the design now carries. Every figure here comes from a run of the bench named beside it, or of the block bench of the same block in benches/blocks/, on the netlist given there, and is schematic where no extraction is named.
 
 ## 1. Bit cell and sizing
 
@@ -32,7 +32,7 @@ Each entry is a design failure met on the way, with its cause and the fix that t
 7. The decoder and order benches simulated the whole macro and took 5.5 and 2.8 CPU-minutes a corner at tt. They now drive the real control blocks, row decoders and replica (benches/lib/periphery.sp), with the twelve columns lumped from the column's extraction by the build (alyra/column_loads.py), and the order bench keeps one extracted column with the other eleven lumped. They take 2.6 and 1.8 CPU-minutes at tt with the same rows met (decoder_glitch 0.019 vdd, precharge_after_wordline 0.30 ns). A lumped gate load first had its drain and source at vdd, which leaves an NMOS gate load without its channel charge and lightens the word lines, so its drain and source are now tied to its body. A test holds the periphery's wiring and wire loads equal to the macro's.
 8. A window taken from the replica register itself, one net ahead of its predecoder copy, was tried as the planted control fault, but the decoder bench did not catch it: the enable path (gate, AND and buffer) is still slower than the predecoder, so no unselected word line opened (0.0064 of vdd at tt). The planted fault is instead a precharge tap taken from the window end, which the order bench catches (precharge_after_wordline -0.43 ns at tt).
 9. After the input timing repair and the settled cell, three whole-macro runs stopped with 'timestep too small' in a bench input buffer: the pattern at sf (234 ns, proc_din0) and at ss, 0.96 V and 0 C (21 ns, the proc_clk buffer), and kit_inputs at ff during the supply ramp (0.78 ns). The same decks stopped at the same instant with gmin 1e-15, itl4 50 or the sparse solver, and trap integration stopped later in the run. The pattern now keeps the 100 ps step ceiling that its tstep sets, instead of 500 ps, which cost no more time. The ramp breakpoints that the pattern used are now shared (benches/lib/ramp_breakpoints.sp), and kit_inputs at ff passes with them (0 of 132 bits wrong, `signoff sim signoff/alyra.toml kit_inputs --corner ff`).
-10. With the pattern at six points (five corners and the 0.96 V stretch) taking about 24 CPU-minutes each, `.ci/run` came to about 228 core-minutes, above the 200 that a 2-core CI machine allows. The pattern judges function only, so it now runs at reltol 4e-3, which gave 0 bit errors at all six points in 18 to 20 CPU-minutes a run (single ngspice runs of the CI decks). The power bench averages over 10 cycles instead of 20. One run of the old stimulus that measured both windows gave 0.37694 and 0.37647 mW at tt, and the shorter stimulus gives 0.373 mW in the `signoff run` of `.ci/run` at commit c7592b2, where the whole run took 184 core-minutes.
+10. With the pattern at six points (five corners and the 0.96 V stretch) taking about 24 CPU-minutes each, `.ci/run` came to about 228 core-minutes, above the project's budget of 200, which keeps a 2-core CI machine inside 120 minutes. The pattern judges function only, so it now runs at reltol 4e-3, which gave 0 bit errors at all six points in 18 to 20 CPU-minutes a run (single ngspice runs of the CI decks). The power bench averages over 10 cycles instead of 20. One run of the old stimulus that measured both windows gave 0.37694 and 0.37647 mW at tt, and the shorter stimulus gives 0.373 mW in the `signoff run` of `.ci/run` at commit c7592b2, where the whole run took 184 core-minutes.
 11. A clean-clone `.ci/run` of commit 3b46d82, made while other simulations and a placement on eight threads shared the machine, stopped four of five proc_timing runs and one control_dp run at their wall-clock time-outs. Its CPU time (181 core-minutes) was no higher than that of the run alone, so the runs were starved of cores rather than slower. CI runs on a machine of its own, and the figures of section 9 of the datasheet come from such a run.
 12. The timed model, its power runs and the self-test add about 19 core-minutes to `.ci/run`, which would bring it to about 203. Three benches were run at looser solver tolerances against their CI settings, both at once under the same load: control_dp at reltol 1e-3 instead of 1e-4 took 60 s against 116 s at tt, every edge within 15 ps and dp_power_up met at tt, ss and ff; decoder at 2e-3 instead of 1e-3 took 149 s against 187 s at tt, with decoder_glitch 0.0190, 0.0152 and 0.0210 vdd at tt, ss and ff against 0.0189, 0.0163 and 0.0216; kit_inputs, which judges function only, at the pattern's 4e-3 took 196 s against 259 s at ff, with 0 of 132 bits wrong at ff and ss. All three were kept. The order bench at 2e-3 gained 10% and moved precharge_after_wordline by 4.5 ps at ss, and proc_timing at 1e-3 gained 10%, so both keep their settings. Dropping KLU made the decoder bench slower (173 s against 144 s at tt), and a 50 ps step instead of 20 ps gained 7% on control_dp.
 13. The `signoff run` of `.ci/run` on a clean clone of commit 5b093ae took 215 core-minutes (12,896 s of user and system time), over the 200 allowed, although item 12 had estimated 203. The whole-macro benches ran 14 to 36% longer per run than at commit c7592b2 with the same decks (pattern 21.4 against 18.8 minutes a run, access 6.2 against 4.6, power 6.4 against 4.7), while the block benches did not. Settings were tried on 13-cycle runs of the pattern at tt, eight at once, all with 0 bit errors: trap integration saved nothing, a 200 ps step ceiling 4%, trtol 10 6%, reltol 6e-3 3%, a 500 ps ceiling 11% (it had stopped runs before, item 9) and trap with a 200 ps ceiling 14%. On 4-cycle runs, vntol 0.1 mV with abstol 1 nA cut the Newton iterations by 5% and the transient time by 12%, with the pattern's other settings unchanged. Three changes were kept. The pattern runs at vntol 1e-4 and abstol 1e-9. Its four overwrite rows now take the distinct word and then the inverse inside the inverse phase, each write during a datapath read of the same row, so the two reads check every bit of the distinct word and the pattern has 68 cycles instead of 72. The processor port no longer reads the distinct word itself, and 1,308 bits are checked instead of 1,404. The access bench reads each row once instead of twice (4 cycles instead of 6), which gave 3.62198 ns at ss and -40 C against 3.62199 and the same 3.4818 ns at 105 C. In single-bench `signoff sim` runs of the new decks, the pattern gave 0 bit errors at all six points in 90.6 CPU-minutes against 128.5, and the access bench took 6.7 against 12.3.
@@ -45,7 +45,7 @@ Each entry is a design failure met on the way, with its cause and the fix that t
 4. The first drawing of the write driver's inverter missed contacts, Metal2 line ends lacked their end enclosure (M2.c1), and a few small Metal1 landing pads broke M1.d. Each was redrawn to the rule.
 5. The well of the rbl precharge device broke an N-well rule (NW.c) near the top row. It now keeps 0.31 um from the top row's rbl contact and touches the array's well.
 6. The vss backbone at the top of the column was open between the cells and the periphery, which LVS showed as two vss nets. One Metal1 run now joins them.
-7. The first drawing put 21.6 fF on rbl, most of it sidewall coupling to the vss shields on both sides, against the 8.5 fF estimated for the schematic. The cell was widened to 6.0 um, leaving 0.51 and 0.75 um between rbl and its shields, which gave 12.1 fF (signoff extract of signoff/alyra_column.toml).
+7. The first drawing put 21.6 fF on rbl, most of it sidewall coupling to the vss shields on both sides, against the 8.5 fF estimated for the schematic. The cell was widened to 6.0 um, leaving 0.44 and 0.75 um between rbl and its shields, which gave 12.1 fF (signoff extract of signoff/alyra_column.toml).
 8. With the extracted 12.1 fF on rbl and the replica still at its typed-in 8.5 fF, the replica would finish early against the real column. The replica's load is now written by the build from the column's extraction (alyra/replica_load.py), and replica_margin compares the replica with the extracted column's rbl and a -4 sigma stack hung on it: 2.05 at ss and -40 C (replica bench, extracted column).
 
 ## 6. Corner crossings
@@ -54,7 +54,7 @@ Each entry is a design failure met on the way, with its cause and the fix that t
 2. The limit on processor precharge back on was loosened from 5 to 7 ns after the control block gave 5.093 ns at ss, 1.08 V and 105 C, on a working tree with unreleased control changes. The row is back at 5 ns, the time that the block was designed to, and item 5 gives how it is met after the input timing repair.
 3. The first table was made on the schematic netlists, before the column was drawn, with the replica's typed-in 8.5 fF rbl load. benches/crossings.toml includes signoff/alyra.toml, so signoff now gives every bench that instantiates alyra_cell or alyra_column its extraction. The script reads each run's cells.spice and fails a run in which a drawn cell is simulated from its schematic. It also compares the replica's C1 with the rbl wiring summed from build/extracted/alyra_column.spice (12.127 fF), so a stale replica netlist fails the run. With the extracted column, replica_margin is 2.10 to 2.41 over the crossings.
 4. The first script judged a run by the status that signoff printed and took the figure from the values table only when it was there. A row that was never printed went unnoticed, and a row printed as met with no value was shown as "none" and counted as passing. Every row whose figure belongs to the bench must now be printed, hold a value, and carry a status that agrees with that value, or the run fails and the script exits with status 2.
-5. The first crossing run after the input timing repair gave 5.015 ns for processor precharge back on at ss, 1.08 V and 105 C, against 5 ns, because the one port clock buffer now also drives the twelve data registers and every edge of the window comes later. The last cell of the precharge tap is now a shorter delay cell (dlygate4sd2_1), which gives 4.74 ns there and leaves 0.32 ns between the word line falling below 10% and precharge turning on (control_proc at ss_low_hot, `signoff sim benches/crossings.toml`). The order bench at ff, where that gap is least, gives 0.085 ns against 0.01 (extracted column). The shortest cell (dlygate4sd1_1) gave 4.66 ns but only 0.046 ns at ff, so it was not used.
+5. The first crossing run after the input timing repair gave 5.015 ns for processor precharge back on at ss, 1.08 V and 105 C, against 5 ns, because the one port clock buffer now also drives the twelve data registers and every edge of the window comes later. The last cell of the precharge tap is now a shorter delay cell (dlygate4sd2_1), which gives 4.74 ns there and leaves 0.32 ns between the word line falling below 10% and precharge turning on (control_proc at ss_low_hot, `signoff sim benches/crossings.toml`). The order bench gives 0.085 ns at ff and 0.053 ns at ss against 0.01 (one extracted column, `signoff run` of section 9 of the datasheet). The shortest cell (dlygate4sd1_1) gave 4.66 ns but only 0.046 ns at ff, so it was not used.
 6. The control_dp bench found no operating point at sf, 1.08 V and 105 C in the same run, with a 10 Gohm or a 1 Gohm shunt on every node. Both supplies now ramp up in the first 0.1 ns, so the operating point is the trivial one at 0 V and the block powers up as it would in silicon. Its first measured cycle now starts at 1.9 ns, after the block has settled from whatever state it powered up in.
 
 ## 7. Datapath access against the 3 ns stretch
