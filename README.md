@@ -26,7 +26,7 @@ ALYRA is a 16-word by 12-bit dual-port register file for IHP SG13G2 at 1.2 V. It
 
 ## 2. Results
 
-The table below lists every row of the specification with its figure in this release. Each figure comes from the `signoff run` of `.ci/run` on a clean clone of commit 15963dc and names its bench and netlist: the extracted column in every whole-array bench, the extracted cell for its margins and leakage, schematics for the control blocks, decoders and replica, and the model where the row is the model's.
+The table below lists every row of the specification with its figure in this release. Each figure comes from the `signoff run` of `.ci/run` on a clean clone of commit c4aee92 and names its bench and netlist: the extracted column in every whole-array bench, the extracted cell for its margins and leakage, schematics for the control blocks, decoders and replica, and the model where the row is the model's.
 
 | Row | Limit | Figure | Bench, netlist |
 |---|---|---|---|
@@ -43,7 +43,7 @@ The table below lists every row of the specification with its figure in this rel
 | March C- controller against the model, failures | 0 | 0, with all ten planted array faults caught | bist_sim, model at tt |
 | Controller outputs unknown after reset | 0 | 0 | bist_sim, Icarus |
 | Controller routing and antenna violations | 0 | 0 | bist_flow, OpenROAD flow |
-| Controller worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 5.653 ns setup, 0.046 ns hold | bist_flow, OpenROAD flow |
+| Controller worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 5.653 ns setup, 0.047 ns hold | bist_flow, OpenROAD flow |
 | Stretch: pattern at 0.96 V, ss, 0 C | 0 bit errors | 0 of 1,308 bits wrong, met | pattern, extracted column |
 | Stretch: datapath access | at most 3 ns | 3.62 ns, missed after three recorded attempts | access, extracted column |
 

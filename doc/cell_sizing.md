@@ -164,7 +164,7 @@ The settled cell gives the figures below, from 30 samples at every corner. The e
 
 | Row | Limit | Schematic | Extracted | Worst corner | Run |
 |---|---|---|---|---|---|
-| read_margin, mean - 3 sigma | at least 60 mV | 97.0 mV | 105.7 mV | ff, 105 C | `signoff run` of `.ci/run` (schematic at commit f4c91c3; extracted at commit 15963dc) |
+| read_margin, mean - 3 sigma | at least 60 mV | 97.0 mV | 105.7 mV | ff, 105 C | `signoff run` of `.ci/run` (schematic at commit f4c91c3; extracted at commit c4aee92) |
 | write_margin, mean - 3 sigma | at least 100 mV | 265.3 mV | 275.1 mV | ss, -40 C | as above |
 | write_margin at sf, mean - 3 sigma | at least 100 mV | | 287.4 mV | sf, -40 C | as above |
 | leakage per bit, worst stored state | at most 5 nA | 4.36 nA | 4.35 nA | ff, 1.32 V, 105 C, every cell at 1 | as above |

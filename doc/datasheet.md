@@ -57,7 +57,7 @@ The pattern bench checks the second line at every corner with partial overwrites
 
 ## 3. Characteristics
 
-The table below gives each row of the specification with the worst figure found, where it falls and where it comes from. Every figure comes from the `signoff run` of `.ci/run` on a clean clone of commit 15963dc (section 9), unless the row says otherwise.
+The table below gives each row of the specification with the worst figure found, where it falls and where it comes from. Every figure comes from the `signoff run` of `.ci/run` on a clean clone of commit c4aee92 (section 9), unless the row says otherwise.
 
 | Row | Limit | Worst figure | Where | Bench | Netlist |
 |---|---|---|---|---|---|
@@ -73,7 +73,7 @@ The table below gives each row of the specification with the worst figure found,
 | bist_reset, unknown outputs | 0 | 0 | | bist_sim | controller RTL in Icarus |
 | bist_route, violations | 0 | 0 | | bist_flow | OpenROAD flow |
 | bist_setup_slack, 5% derate | at least 0 ns | 5.653 ns | slow corner | bist_flow | OpenROAD flow |
-| bist_hold_slack, 5% derate | at least 0 ns | 0.046 ns | fast corner | bist_flow | OpenROAD flow |
+| bist_hold_slack, 5% derate | at least 0 ns | 0.047 ns | fast corner | bist_flow | OpenROAD flow |
 | stretch: pattern at 0.96 V, 0 C | 0 | 0 of 1,308 bits wrong, met | ss, 0.96 V, 0 C | pattern | extracted column |
 | stretch: dp_access | at most 3 ns | 3.62 ns, missed | ss, -40 C | access | extracted column |
 
@@ -123,7 +123,7 @@ The table below gives every row's figure at each corner of the same run, written
 | bist_reset | at most 0 | 0 |  |  |  |  |
 | bist_route | at most 0 | 0 |  |  |  |  |
 | bist_setup_slack | at least 0 ns | 5.653 |  |  |  |  |
-| bist_hold_slack | at least 0 ns | 0.046 |  |  |  |  |
+| bist_hold_slack | at least 0 ns | 0.047 |  |  |  |  |
 | pattern_low_supply | at most 0 |  | 0 (0.96 V, 0 C) |  |  |  |
 | dp_access_fast | at most 3 ns |  | 3.622 (-40 C) / 3.482 (105 C) |  |  |  |
 | decoder_glitch | at most 0.1 vdd | 0.01902 | 0.01521 | 0.02105 |  |  |
@@ -215,7 +215,7 @@ The table gives the parameters that the model bench measured at each corner in t
 
 The row model_agreement (within 10% at every corner) is met with a worst of 0.96% at sf. The model's own testbenches (tests/model, run by `make test`) check each event time against the sums of the parameters written out in the testbench, on made-up distinct parameters (tests/cases/alyra_params.svh), and check the collision rule, the hold of proc_dout, the setup and hold checks, and the energy of a known sequence against a sum worked out by hand.
 
-The long record, `make record PARAMS=FILE`, runs 100,000 processor cycles of random traffic in ten runs, each with the datapath clock at its own phase from the processor clock, five of them on or 1 ps beside the ends of the collision range and two with a slightly different datapath period, so that the phase sweeps every offset. A reference array in its testbench (tests/model/alyra_record_tb.sv) predicts every output, its value and the time of its change. On the parameters of the tt model_power run of section 9 (commit 15963dc), it gave 0 errors over 100,000 processor and 99,991 datapath cycles, with 16,556 same-row collisions and 99,464 X bits, in 35 s of one core.
+The long record, `make record PARAMS=FILE`, runs 100,000 processor cycles of random traffic in ten runs, each with the datapath clock at its own phase from the processor clock, five of them on or 1 ps beside the ends of the collision range and two with a slightly different datapath period, so that the phase sweeps every offset. A reference array in its testbench (tests/model/alyra_record_tb.sv) predicts every output, its value and the time of its change. On the parameters of the tt model_power run of section 9 (commit c4aee92), it gave 0 errors over 100,000 processor and 99,991 datapath cycles, with 16,556 same-row collisions and 99,464 X bits, in 35 s of one core.
 
 ## 7. Self-test controller
 
@@ -229,7 +229,7 @@ The self-test rows of the `signoff run` of section 9 are below.
 | bist_reset: unknown outputs after reset | 0 | 0 | bist_sim, Icarus |
 | bist_route: routing and antenna violations | 0 | 0 | bist_flow, OpenROAD flow |
 | bist_setup_slack, slow and fast, 5% derate | at least 0 ns | 5.653 ns | bist_flow, OpenROAD flow |
-| bist_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.046 ns | bist_flow, OpenROAD flow |
+| bist_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.047 ns | bist_flow, OpenROAD flow |
 
 bist_sim runs its own stage runs at tt, writes the model's parameters from them, and runs the controller against the model with its outputs delayed by a kit register's clock to pin at tt (0.233 ns). bist_flow takes the controller through the kit's stock OpenROAD flow scripts at a 10 ns clock with the slow and fast corners and a 5% derate, its output delays set from the macro's setup and hold (section 1.1) and its input delay from the model's processor stages at ss and ff. Both figures come from the `signoff run` of section 9.
 
@@ -248,30 +248,30 @@ The bit column is drawn by layout/alyra_column.tcl under the kit's ordinary rule
 
 ## 9. Bench run times
 
-The table below gives each bench's time in the `signoff run` of `.ci/run` on a clean clone of commit 15963dc, over all its corners and samples, from the times of each run folder's deck and log. Every run is one ngspice thread on its own core, so its wall time is its CPU time. The model, model_power and bist_sim runs include their own stage decks, and bist_flow is the OpenROAD flow. The time-out of each bench (minutes in signoff/alyra.toml) is at least 2.7 times its longest run.
+The table below gives each bench's time in the `signoff run` of `.ci/run` on a clean clone of commit c4aee92, over all its corners and samples, from the times of each run folder's deck and log. Every run is one ngspice thread on its own core, so its wall time is its CPU time. The model, model_power and bist_sim runs include their own stage decks, and bist_flow is the OpenROAD flow. The time-out of each bench (minutes in signoff/alyra.toml) is at least 2.4 times its longest run.
 
 | Bench | Runs | CPU minutes, all runs | Longest run, minutes |
 |---|---|---|---|
-| pattern | 6 | 92.6 | 16.3 |
-| model | 5 | 10.9 | 2.3 |
-| decoder | 3 | 6.9 | 2.6 |
-| access | 2 | 6.8 | 3.4 |
+| pattern | 6 | 103.5 | 18.5 |
+| model | 5 | 12.2 | 2.5 |
+| decoder | 3 | 8.1 | 3.0 |
+| access | 2 | 7.2 | 3.6 |
+| order | 3 | 6.3 | 2.2 |
 | proc_timing | 5 | 6.1 | 1.5 |
-| kit_inputs | 2 | 6.1 | 3.2 |
-| order | 3 | 5.5 | 1.9 |
-| fault early_precharge (order) | 3 | 4.8 | 1.8 |
-| power | 1 | 4.7 | 4.7 |
-| setup_hold | 5 | 4.5 | 1.0 |
-| control_dp | 3 | 3.2 | 1.1 |
-| model_power | 2 | 2.9 | 1.5 |
-| read_margin | 300 | 1.5 | under 0.1 |
-| write_margin | 150 | 1.4 | under 0.1 |
-| bist_flow | 1 | 1.0 | 1.0 |
-| bist_sim | 1 | 0.8 | 0.8 |
+| kit_inputs | 2 | 5.7 | 2.9 |
+| power | 1 | 5.2 | 5.2 |
+| setup_hold | 5 | 4.6 | 1.1 |
+| fault early_precharge (order) | 3 | 4.4 | 1.6 |
+| control_dp | 3 | 3.1 | 1.1 |
+| model_power | 2 | 2.7 | 1.3 |
+| read_margin | 300 | 1.4 | under 0.1 |
+| bist_flow | 1 | 1.2 | 1.2 |
+| write_margin | 150 | 1.0 | under 0.1 |
+| bist_sim | 1 | 1.0 | 1.0 |
 | fault down_r0_w1_ascends (bist_sim) | 1 | 0.7 | 0.7 |
 | standby | 1 | 0.5 | 0.5 |
-| fault short_replica_stack (replica) | 5 | 0.2 | under 0.1 |
-| replica | 5 | 0.1 | under 0.1 |
+| replica | 5 | 0.2 | under 0.1 |
+| fault short_replica_stack (replica) | 5 | 0.1 | under 0.1 |
 | leakage | 1 | 0.0 | under 0.1 |
 
-The whole `.ci/run` took 26 minutes on 8 cores and 162 core-minutes of user and system time (9,717 s, GNU time), so a 2-core machine would need an estimated 81 minutes, against the 120 minutes that CI allows. One pattern cycle on the extracted column takes about 14 s of one core at tt. The run times of the same decks vary by up to a third from one run of `.ci/run` to the next on this machine (doc/design_notes.md section 4, item 13).
+The whole `.ci/run` took 28 minutes on 8 cores and 175 core-minutes of user and system time (10,471 s, GNU time), against the project's budget of 200, so a 2-core machine would need an estimated 87 minutes, against the 120 minutes that CI allows. One pattern cycle on the extracted column takes about 16 s of one core at tt. The run times of the same decks vary by up to a third from one run of `.ci/run` to the next on this machine (doc/design_notes.md section 4, item 13).
