@@ -88,7 +88,7 @@ layout: $(LAYOUT)
 # Every bench simulates the extracted column, so netlists bring the layout.
 netlists: layout
 
-$(LAYOUT): layout/alyra_column.tcl
+$(LAYOUT): layout/alyra_column.tcl layout/alyra_draw.tcl
 	@mkdir -p $(@D) $${HOME:-/tmp}
 	rm -f $(@D)/alyra_cell.* $(@D)/alyra_column.*
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1

@@ -1,0 +1,189 @@
+# =============================================================================
+# alyra_draw.tcl    drawing procedures and the bit cell
+# =============================================================================
+# Coordinates are in um. Sourced by the layout scripts after they cd to the
+# output folder.
+
+snap internal
+drc off
+
+# -----------------------------------------------------------------------------
+# Drawing procedures
+# -----------------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# one 0.16 um contact cut (ndc, pdc, pc, psc, nsc) centred on x y
+proc cut {type x y} {
+    rect $type [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+}
+
+# one via1, drawn 0.20 um so that Magic cuts 0.19 um
+proc via {x y} {
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+
+# -----------------------------------------------------------------------------
+# Bit cell
+# -----------------------------------------------------------------------------
+# Diffusion runs up the column and gates cross it. From the bottom edge: bl,
+# blb and rbl contacts, the rwl and wl bands on Metal1, q and qb, the
+# cross-coupled gates, the pull-up sources, the qb crossing, and the vss and
+# vdd contacts with both ties on the top edge. Contacts on an edge are drawn
+# whole, so that the mirrored neighbour draws the same cut over them.
+
+# The width leaves 0.44 and 0.75 um between rbl and its vss shields: at
+# 0.21 um their sidewall coupling gave rbl twice its estimated load.
+set cell_h 3.14
+set cell_w 6.00
+
+proc draw_cell {} {
+    global cell_h cell_w
+    set h $cell_h
+    set w $cell_w
+    load alyra_cell
+    set ytop [expr {$h + 0.15}]
+
+    # n-well, reaching past the tie by NW.e
+    rect nwell 1.11 0 3.06 [expr {$h + 0.51}]
+
+    # access and pull-down diffusions, left and right of the well
+    rect ndiff 0.30 -0.15 0.60 0.15
+    rect ndiff 0.375 0.15 0.525 1.17
+    rect ndiff 0.30 1.17 0.80 $ytop
+    rect ndiff 3.57 -0.15 3.87 0.15
+    rect ndiff 3.645 0.15 3.795 1.17
+    rect ndiff 3.37 1.17 3.87 $ytop
+
+    # read stack
+    rect ndiff 4.69 -0.15 4.99 $ytop
+
+    # pull-ups; the 0.30 um contact ends keep 0.07 um from the gate (Gat.d)
+    foreach x {1.42 2.45} {
+        rect pdiff $x 1.17 [expr {$x + 0.30}] 1.47
+        rect pdiff [expr {$x + 0.075}] 1.47 [expr {$x + 0.225}] 2.11
+        rect pdiff $x 2.11 [expr {$x + 0.30}] 2.41
+    }
+
+    # ties on the top edge, 0.40 by 0.54 um so that pSD reaches 0.25 um2 (pSD.k)
+    rect psd 4.08 [expr {$h - 0.27}] 4.48 [expr {$h + 0.27}]
+    rect nsd 1.93 [expr {$h - 0.27}] 2.23 [expr {$h + 0.27}]
+
+    # word-line gates
+    rect poly 0.195 0.815 3.975 0.945
+    rect poly 0.87 0.73 1.17 1.03
+    rect poly 4.32 0.375 5.17 0.505
+    rect poly 4.32 0.29 4.62 0.59
+
+    # qb gate: pull-down, 0.5 um pull-up and a stub up to its contact
+    rect poly 0.12 1.54 1.825 1.67
+    rect poly 0.87 1.54 1.825 2.04
+    rect poly 0.87 2.04 1.17 2.85
+
+    # q gate: pull-up, pull-down, read device and a contact below
+    rect poly 2.01 1.17 2.31 1.54
+    rect poly 2.01 1.54 2.855 2.04
+    rect poly 2.855 1.54 5.17 1.67
+
+    # Metal1: bitline lands, word-line bands, q, qb and supplies
+    rect metal1 0.27 -0.13 0.63 0.13
+    rect metal1 3.54 -0.13 3.90 0.13
+    rect metal1 4.66 -0.13 5.02 0.13
+    rect metal1 0 0.31 $w 0.57
+    rect metal1 0 0.75 $w 1.01
+    rect metal1 0.32 1.19 2.29 1.45
+    rect metal1 2.47 1.19 3.85 1.45
+    rect metal1 2.91 1.19 3.07 2.83
+    rect metal1 1.44 2.13 2.73 2.39
+    rect metal1 0.89 2.57 3.07 2.83
+    rect metal1 0.52 [expr {$h - 0.13}] 1.42 [expr {$h + 0.13}]
+    rect metal1 1.88 [expr {$h - 0.13}] 2.28 [expr {$h + 0.13}]
+    rect metal1 3.59 [expr {$h - 0.13}] 5.94 [expr {$h + 0.13}]
+
+    # Metal2 tracks: bl, vss, vdd, blb, vss, rbl, vss; the first vss keeps
+    # 0.62 um from bl for the same reason
+    foreach x {0.35 1.17 1.98 3.62 4.10 4.74 5.69} {
+        rect metal2 $x -0.15 [expr {$x + 0.20}] $ytop
+    }
+
+    # vss strap on Metal3 along the top edge, joining the columns side by side
+    rect metal3 0 [expr {$h - 0.13}] $w [expr {$h + 0.13}]
+
+    # contacts, every cut edge on the 0.01 um grid: Magic moves a cut drawn
+    # half a step off it out of its enclosure (Cnt.c)
+    foreach {x y} {0.45 0 0.45 1.32 3.72 0 3.72 1.32 4.84 0} {
+        cut ndc $x $y
+    }
+    cut ndc 0.65 $h
+    cut ndc 3.72 $h
+    cut ndc 4.84 $h
+    foreach {x y} {1.57 1.32 1.57 2.26 2.60 1.32 2.60 2.26} {
+        cut pdc $x $y
+    }
+    cut pc 1.02 0.88
+    cut pc 4.47 0.44
+    cut pc 1.02 2.70
+    cut pc 2.16 1.32
+    cut psc 4.28 $h
+    cut nsc 2.08 $h
+
+    # vias
+    foreach x {0.45 3.72 4.84} { via $x 0 }
+    foreach x {1.27 2.08 4.20 5.79} { via $x $h }
+    via 2.08 2.26
+    foreach x {1.27 4.20 5.79} {
+        rect via2 [expr {$x - 0.1}] [expr {$h - 0.1}] [expr {$x + 0.1}] [expr {$h + 0.1}]
+    }
+
+    pin wl  metal1 0 0.75 0.26 1.01
+    pin rwl metal1 0 0.31 0.26 0.57
+    pin bl  metal2 0.35 0.3 0.55 0.5
+    pin blb metal2 3.62 0.3 3.82 0.5
+    pin rbl metal2 4.74 0.3 4.94 0.5
+    pin vdd metal2 1.98 1.0 2.18 1.2
+    pin vss metal2 1.17 1.0 1.37 1.2
+    save alyra_cell
+}
+
+# -----------------------------------------------------------------------------
+# Column helpers
+# -----------------------------------------------------------------------------
+
+# poly contact with its 0.30 um poly land
+proc pcon {x y} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    cut pc $x $y
+}
+
+# vertical poly line of length l (gate) centred on x
+proc vgate {x l y1 y2} {
+    rect poly [expr {$x - $l / 2.0}] $y1 [expr {$x + $l / 2.0}] $y2
+}
+
+# horizontal poly line of length l centred on y
+proc hgate {y l x1 x2} {
+    rect poly $x1 [expr {$y - $l / 2.0}] $x2 [expr {$y + $l / 2.0}]
+}
+
+# M1 band 0.26 um tall centred on y
+proc band {y x1 x2} {
+    rect metal1 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+}
+
+# M1 column 0.16 um wide centred on x
+proc mcol {x y1 y2} {
+    rect metal1 [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
+}
+
+proc m2col {x y1 y2} {
+    rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+}
