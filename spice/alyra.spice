@@ -6,6 +6,7 @@
 .include alyra_column.spice
 .include alyra_control_proc.spice
 .include alyra_control_dp.spice
+.include alyra_wires.spice
 
 .subckt alyra proc_clk proc_en proc_we proc_addr0 proc_addr1 proc_addr2 proc_addr3
 + proc_din0 proc_din1 proc_din2 proc_din3 proc_din4 proc_din5 proc_din6 proc_din7 proc_din8 proc_din9 proc_din10 proc_din11
@@ -33,16 +34,10 @@ xdecoder_dp daddr0 daddr1 daddr2 daddr3 denable
 + vdd vss alyra_row_decoder
 xreplica rwl_replica pre_d_b done vdd vss alyra_replica
 
-* estimated wire loads
-* They were sized for the run of each line across the twelve columns, about 60 um
-* at 0.18 fF/um, before the column was drawn. Each column's extraction now carries
-* its own piece of that run, so they are kept for the undrawn route from the control
-* blocks to the array, and as margin, until the macro is drawn.
-cwire_capture  capture  vss  10.8f
-cwire_pre_d_b  pre_d_b  vss  10.8f
-cwire_pre_p_b  pre_p_b  vss  10.8f
-cwire_read     read     vss  10.8f
-cwire_write    write    vss  10.8f
+* estimated routes between the control blocks and the core
+xwires_proc paddr0 paddr1 paddr2 paddr3 penable pre_p_b write read
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 vss alyra_wires_proc
+xwires_dp daddr0 daddr1 daddr2 daddr3 denable pre_d_b capture done vss alyra_wires_dp
 
 * columns
 xcolumn0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15

@@ -64,4 +64,33 @@ xbcapture    capture     capture_b                      vdd vss sg13g2_inv_4
 xpending     pending     replica  last                  vdd vss sg13g2_xor2_1
 xprecharge   pre_d_b_int pending  window_tap            vdd vss sg13g2_or2_1
 xbprecharge  pre_d_b     pre_d_b_int                    vdd vss sg13g2_buf_2
+* -----------------------------------------------------------------------------
+* Estimated wires
+* -----------------------------------------------------------------------------
+* The block is placed in two rows of kit cells, 3.78 um tall and about 75 um
+* long, above the core: the registers along the first row, the latch, gates,
+* delay cells and buffers in the second. Every length is taken at 0.18 fF/um,
+* Metal2 and Metal3 in the kit's OpenROAD layer RC. Unused QN pins carry no wire.
+
+* clock, fan-out 5: 70 um along the registers and 5 um from the buffer
+cwire_clk          clk          vss  13.5f
+
+* ties: high to five reset pins and the replica driver over 75 um; no energy
+cwire_high         high         vss  13.5f
+cwire_low          low          vss  0.9f
+
+* register outputs, 10 um to their gates
+cwire_replica      replica      vss  1.8f
+cwire_replica_b    replica_b    vss  0.9f
+
+* latch, gates, delay cells and buffers, neighbouring cells 5 um apart; window
+* and last fan out over 10 um
+cwire_done_latch   done_latch   vss  0.9f
+cwire_last         last         vss  1.8f
+cwire_window       window       vss  1.8f
+cwire_window_late  window_late  vss  0.9f
+cwire_window_tap   window_tap   vss  0.9f
+cwire_capture_b    capture_b    vss  0.9f
+cwire_pending      pending      vss  0.9f
+cwire_pre_d_b_int  pre_d_b_int  vss  0.9f
 .ends alyra_control_dp

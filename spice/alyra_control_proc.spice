@@ -16,13 +16,25 @@ xtie_high    high                                       vdd vss sg13g2_tiehi
 xtie_data    high_data                                  vdd vss sg13g2_tiehi
 xtie_low     low                                        vdd vss sg13g2_tielo
 
+* input delay
+* One buffer between each address, enable and write-enable pin and its register.
+* With the clock net's wire the clock reaches these registers about 25 ps later at
+* ff, and the hold of proc_addr rose to 0.116 ns; the buffer takes it back under a
+* user register's clock to pin with room to spare.
+xdelay_addr0 addr0_d     proc_addr0                     vdd vss sg13g2_buf_1
+xdelay_addr1 addr1_d     proc_addr1                     vdd vss sg13g2_buf_1
+xdelay_addr2 addr2_d     proc_addr2                     vdd vss sg13g2_buf_1
+xdelay_addr3 addr3_d     proc_addr3                     vdd vss sg13g2_buf_1
+xdelay_en    en_d        proc_en                        vdd vss sg13g2_buf_1
+xdelay_we    we_d        proc_we                        vdd vss sg13g2_buf_1
+
 * input registers
-xaddr0       addr0       addr0_b     clk  proc_addr0  high  vdd vss sg13g2_dfrbp_1
-xaddr1       addr1       addr1_b     clk  proc_addr1  high  vdd vss sg13g2_dfrbp_1
-xaddr2       addr2       addr2_b     clk  proc_addr2  high  vdd vss sg13g2_dfrbp_1
-xaddr3       addr3       addr3_b     clk  proc_addr3  high  vdd vss sg13g2_dfrbp_1
-xen          en_q        en_b        clk  proc_en     high  vdd vss sg13g2_dfrbp_1
-xwe          we_q        we_b        clk  proc_we     high  vdd vss sg13g2_dfrbp_1
+xaddr0       addr0       addr0_b     clk  addr0_d     high  vdd vss sg13g2_dfrbp_1
+xaddr1       addr1       addr1_b     clk  addr1_d     high  vdd vss sg13g2_dfrbp_1
+xaddr2       addr2       addr2_b     clk  addr2_d     high  vdd vss sg13g2_dfrbp_1
+xaddr3       addr3       addr3_b     clk  addr3_d     high  vdd vss sg13g2_dfrbp_1
+xen          en_q        en_b        clk  en_d        high  vdd vss sg13g2_dfrbp_1
+xwe          we_q        we_b        clk  we_d        high  vdd vss sg13g2_dfrbp_1
 
 * replica register
 * It toggles every cycle and drives a predecoder like an address bit, so replica_pd
@@ -40,7 +52,7 @@ creplica_pd  replica_pd  vss  10f
 * The word loads whenever proc_we is high, so proc_en has one register to meet. A
 * word loaded without proc_en is never written. The buffer keeps the twelve scan
 * enables off the pin.
-xwrite_data  write_data  proc_we                        vdd vss sg13g2_buf_2
+xwrite_data  write_data  we_d                           vdd vss sg13g2_buf_2
 xdin0        din0        din0_b      clk  din0        high_data  proc_din0   write_data vdd vss sg13g2_sdfrbp_1
 xdin1        din1        din1_b      clk  din1        high_data  proc_din1   write_data vdd vss sg13g2_sdfrbp_1
 xdin2        din2        din2_b      clk  din2        high_data  proc_din2   write_data vdd vss sg13g2_sdfrbp_1
@@ -75,4 +87,68 @@ xbread       read        read_int                       vdd vss sg13g2_buf_4
 * precharge off from the clock edge to the tap
 xprecharge   pre_p_b_int replica     replica_tap        vdd vss sg13g2_xor2_1
 xbprecharge  pre_p_b     pre_p_b_int                    vdd vss sg13g2_buf_4
+* -----------------------------------------------------------------------------
+* Estimated wires
+* -----------------------------------------------------------------------------
+* The block is placed in six rows of kit cells, 3.78 um tall, under the core's
+* 102 um width: the data registers in rows 1 to 3 under the columns, four to a
+* row, the other registers, delay chain, gates and buffers in rows 4 to 6 and at
+* the row ends. Every length is taken at 0.18 fF/um, Metal2 and Metal3 in the
+* kit's OpenROAD layer RC. Unused QN pins carry no wire.
+
+* clock, fan-out 19: 20 um trunk, 55 um along each data register row, 70 um along
+* the other registers
+cwire_clk          clk          vss  46f
+
+* ties: high to seven reset pins over 100 um, high_data to twelve over 170 um; no
+* energy, as they never switch
+cwire_high         high         vss  18f
+cwire_high_data    high_data    vss  31f
+cwire_low          low          vss  0.9f
+
+* write_data to twelve scan enables in rows 1 to 3, 170 um
+cwire_write_data   write_data   vss  31f
+
+* input buffers, each beside its register, 5 um
+cwire_addr0_d      addr0_d      vss  0.9f
+cwire_addr1_d      addr1_d      vss  0.9f
+cwire_addr2_d      addr2_d      vss  0.9f
+cwire_addr3_d      addr3_d      vss  0.9f
+cwire_en_d         en_d         vss  0.9f
+cwire_we_d         we_d         vss  1.8f
+
+* register outputs: each data register's Q back to its own D, 10 um; en_q to three
+* gates, 15 um; the others 10 um to their gates
+cwire_din0         din0         vss  1.8f
+cwire_din1         din1         vss  1.8f
+cwire_din2         din2         vss  1.8f
+cwire_din3         din3         vss  1.8f
+cwire_din4         din4         vss  1.8f
+cwire_din5         din5         vss  1.8f
+cwire_din6         din6         vss  1.8f
+cwire_din7         din7         vss  1.8f
+cwire_din8         din8         vss  1.8f
+cwire_din9         din9         vss  1.8f
+cwire_din10        din10        vss  1.8f
+cwire_din11        din11        vss  1.8f
+cwire_en_q         en_q         vss  2.7f
+cwire_we_q         we_q         vss  1.8f
+cwire_we_b         we_b         vss  1.8f
+cwire_replica      replica      vss  1.8f
+cwire_replica_b    replica_b    vss  0.9f
+
+* delay chain and gates, neighbouring cells 5 um apart; window fans out to three
+* gates over 15 um, replica_end to the window gate 10 um back along the chain
+cwire_delay0       delay0       vss  0.9f
+cwire_delay1       delay1       vss  0.9f
+cwire_delay2       delay2       vss  0.9f
+cwire_delay3       delay3       vss  0.9f
+cwire_replica_end  replica_end  vss  1.8f
+cwire_delay5       delay5       vss  0.9f
+cwire_replica_tap  replica_tap  vss  0.9f
+cwire_window       window       vss  2.7f
+cwire_enable_int   enable_int   vss  0.9f
+cwire_write_int    write_int    vss  0.9f
+cwire_read_int     read_int     vss  0.9f
+cwire_pre_p_b_int  pre_p_b_int  vss  0.9f
 .ends alyra_control_proc

@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-BLOCKS = ("xcontrol_proc", "xdecoder_proc", "xcontrol_dp", "xdecoder_dp", "xreplica")
+BLOCKS = ("xcontrol_proc", "xdecoder_proc", "xcontrol_dp", "xdecoder_dp", "xreplica", "xwires_proc", "xwires_dp")
 
 
 def instances(path):
@@ -37,10 +37,10 @@ def capacitors(path):
     return sorted(tuple(line.split()) for line in open(path) if line.lower().startswith("c"))
 
 
-def test_periphery_carries_the_macro_wire_loads():
-    macro = capacitors("spice/alyra.spice")
-    assert len(macro) == 5
-    assert capacitors("benches/lib/periphery.sp") == macro
+def test_wire_loads_stand_only_in_the_wire_block():
+    assert capacitors("spice/alyra.spice") == []
+    assert capacitors("benches/lib/periphery.sp") == []
+    assert len(capacitors("spice/alyra_wires.spice")) == 28
 
 
 def elements(path):

@@ -24,7 +24,7 @@
 * over edge 2, so a register keeps as well as changes its level while the pin
 * moves in either direction.
 
-* address, enable and datapath address: a register's data input
+* datapath address: a register's data input
 .subckt probe_data clock pin q reset vdd vbench offset=0
 vsource  source 0 pwl(0 0 {(e1 + offset - ramp)*1e-9} 0 {(e1 + offset + ramp)*1e-9} {vdd}
 + {(e1 + 2*period + offset - ramp)*1e-9} {vdd} {(e1 + 2*period + offset + ramp)*1e-9} 0
@@ -32,6 +32,18 @@ vsource  source 0 pwl(0 0 {(e1 + offset - ramp)*1e-9} 0 {(e1 + offset + ramp)*1e
 + {(e1 + 4*period + offset - ramp)*1e-9} {vdd} {(e1 + 4*period + offset + ramp)*1e-9} 0)
 xdriver  pin source vbench 0 sg13g2_buf_1
 xregister q q_b clock pin reset vdd 0 sg13g2_dfrbp_1
+.ends
+
+* processor address and enable: a register's data input behind the input buffer
+.subckt probe_buffered_data clock pin q reset vdd vbench offset=0
+vsource  source 0 pwl(0 0 {(e1 + offset - ramp)*1e-9} 0 {(e1 + offset + ramp)*1e-9} {vdd}
++ {(e1 + 2*period + offset - ramp)*1e-9} {vdd} {(e1 + 2*period + offset + ramp)*1e-9} 0
++ {(e1 + 3*period + offset - ramp)*1e-9} 0 {(e1 + 3*period + offset + ramp)*1e-9} {vdd}
++ {(e1 + 4*period + offset - ramp)*1e-9} {vdd} {(e1 + 4*period + offset + ramp)*1e-9} 0)
+xdriver  pin source vbench 0 sg13g2_buf_1
+xdelay   pin_d pin vdd 0 sg13g2_buf_1
+cwire    pin_d 0 0.9f
+xregister q q_b clock pin_d reset vdd 0 sg13g2_dfrbp_1
 .ends
 
 * write data: the scan input of a register keeping its word through D
@@ -44,20 +56,24 @@ xdriver  pin source vbench 0 sg13g2_buf_1
 xregister q q_b clock q reset pin vdd vdd 0 sg13g2_sdfrbp_1
 .ends
 
-* write enable: its register, and through a buf_2 the scan enable of a data register
+* write enable: behind the input buffer, its register, and through a buf_2 the scan
+* enable of a data register
 * The data register's scan input is its own Q_N, so it toggles where the scan enable
 * is taken high and keeps its level where low. The capacitor stands for the scan
-* enables of the other eleven data registers, 4.8 fF each in the typical Liberty.
+* enables of the other eleven data registers, 4.8 fF each in the typical Liberty,
+* and the block's 31 fF estimate of their wire.
 .subckt probe_write clock pin q scan reset vdd vbench offset=0
 vsource  source 0 pwl(0 0 {(e1 + offset - ramp)*1e-9} 0 {(e1 + offset + ramp)*1e-9} {vdd}
 + {(e1 + 2*period + offset - ramp)*1e-9} {vdd} {(e1 + 2*period + offset + ramp)*1e-9} 0
 + {(e1 + 3*period + offset - ramp)*1e-9} 0 {(e1 + 3*period + offset + ramp)*1e-9} {vdd}
 + {(e1 + 4*period + offset - ramp)*1e-9} {vdd} {(e1 + 4*period + offset + ramp)*1e-9} 0)
 xdriver  pin source vbench 0 sg13g2_buf_1
-xregister q q_b clock pin reset vdd 0 sg13g2_dfrbp_1
-xenable  scan_enable pin vdd 0 sg13g2_buf_2
+xdelay   pin_d pin vdd 0 sg13g2_buf_1
+cwire    pin_d 0 1.8f
+xregister q q_b clock pin_d reset vdd 0 sg13g2_dfrbp_1
+xenable  scan_enable pin_d vdd 0 sg13g2_buf_2
 xscan    scan scan_b clock scan reset scan_b scan_enable vdd 0 sg13g2_sdfrbp_1
-cenable  scan_enable 0 53f
+cenable  scan_enable 0 84f
 .ends
 
 * -----------------------------------------------------------------------------
@@ -69,8 +85,8 @@ vdd     vdd    0 {vdd}
 vreset  reset  0 pwl(0 0 0.3n 0 0.4n {vdd})
 
 * one probe for the setup side and one for the hold side of each input class
-xproc_addr_setup proc_ck pin_proc_addr_setup q_proc_addr_setup                       reset vdd vbench probe_data      offset={proc_addr_setup}
-xproc_addr_hold  proc_ck pin_proc_addr_hold  q_proc_addr_hold                        reset vdd vbench probe_data      offset={proc_addr_hold}
+xproc_addr_setup proc_ck pin_proc_addr_setup q_proc_addr_setup                       reset vdd vbench probe_buffered_data offset={proc_addr_setup}
+xproc_addr_hold  proc_ck pin_proc_addr_hold  q_proc_addr_hold                        reset vdd vbench probe_buffered_data offset={proc_addr_hold}
 xproc_din_setup  proc_ck pin_proc_din_setup  q_proc_din_setup                        reset vdd vbench probe_scan_data offset={proc_din_setup}
 xproc_din_hold   proc_ck pin_proc_din_hold   q_proc_din_hold                         reset vdd vbench probe_scan_data offset={proc_din_hold}
 xproc_we_setup   proc_ck pin_proc_we_setup   q_proc_we_setup   scan_proc_we_setup    reset vdd vbench probe_write     offset={proc_we_setup}

@@ -5,6 +5,7 @@
 .include $ROOT/spice/alyra_row_decoder.spice
 .include $ROOT/spice/alyra_control_proc.spice
 .include $ROOT/spice/alyra_control_dp.spice
+.include $ROOT/spice/alyra_wires.spice
 
 .subckt alyra_periphery proc_clk proc_en proc_we proc_addr0 proc_addr1 proc_addr2 proc_addr3
 + proc_din0 proc_din1 proc_din2 proc_din3 proc_din4 proc_din5 proc_din6 proc_din7 proc_din8 proc_din9 proc_din10 proc_din11
@@ -34,10 +35,8 @@ xdecoder_dp daddr0 daddr1 daddr2 daddr3 denable
 + vdd vss alyra_row_decoder
 xreplica rwl_replica pre_d_b done vdd vss alyra_replica
 
-* estimated wire loads, as in the macro
-cwire_capture  capture  vss  10.8f
-cwire_pre_d_b  pre_d_b  vss  10.8f
-cwire_pre_p_b  pre_p_b  vss  10.8f
-cwire_read     read     vss  10.8f
-cwire_write    write    vss  10.8f
+* estimated routes between the control blocks and the core
+xwires_proc paddr0 paddr1 paddr2 paddr3 penable pre_p_b write read
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 vss alyra_wires_proc
+xwires_dp daddr0 daddr1 daddr2 daddr3 denable pre_d_b capture done vss alyra_wires_dp
 .ends alyra_periphery

@@ -7,6 +7,7 @@
 .include $ROOT/benches/stimulus/model_stages_stimulus.sp
 .include $ROOT/spice/alyra_row_decoder.spice
 .include $ROOT/spice/alyra_control_dp.spice
+.include $ROOT/spice/alyra_wires.spice
 .include $ROOT/build/loads/column_loads.spice
 
 * -----------------------------------------------------------------------------
@@ -32,9 +33,8 @@ xdecoder addr0 addr1 addr2 addr3 enable
 + vdd_decoder 0 alyra_row_decoder
 xreplica rwl_replica pre_d_b done vdd_replica 0 alyra_replica
 
-* estimated wire loads, as in the macro
-cwire_capture capture 0 10.8f
-cwire_pre_d_b pre_d_b 0 10.8f
+* estimated routes to the core, as in the macro
+xwires addr0 addr1 addr2 addr3 enable pre_d_b capture done 0 alyra_wires_dp
 
 * -----------------------------------------------------------------------------
 * Columns

@@ -7,6 +7,7 @@
 .include $ROOT/benches/stimulus/model_stages_stimulus.sp
 .include $ROOT/spice/alyra_row_decoder.spice
 .include $ROOT/spice/alyra_control_proc.spice
+.include $ROOT/spice/alyra_wires.spice
 .include $ROOT/build/loads/column_loads.spice
 
 * -----------------------------------------------------------------------------
@@ -32,10 +33,9 @@ xdecoder addr0 addr1 addr2 addr3 enable
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd_decoder 0 alyra_row_decoder
 
-* estimated wire loads, as in the macro
-cwire_pre_p_b pre_p_b 0 10.8f
-cwire_read    read    0 10.8f
-cwire_write   write   0 10.8f
+* estimated routes to the core, as in the macro
+xwires addr0 addr1 addr2 addr3 enable pre_p_b write read
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 0 alyra_wires_proc
 
 * -----------------------------------------------------------------------------
 * Columns
