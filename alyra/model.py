@@ -21,6 +21,7 @@ import sys
 from pathlib import Path
 
 from . import checks
+from . import energy
 from . import sequences as seq
 from . import stages
 from .sim_results import ResultError, netlists
@@ -147,13 +148,15 @@ class Simulator:
             if self.kinds.get(cell) != "extracted":
                 raise WaveError(f"the netlist holds {cell} as {self.kinds.get(cell, 'nothing')}, not its extraction")
 
-    def __call__(self, name, deck, extracted=("alyra_column",), stop=None):
+    def __call__(self, name, deck, extracted=("alyra_column",), stop=None, transform=None):
         self.require_extracted(extracted)
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         title, *body = flatten(DECKS / deck, self.provided)
         if stop is not None:
             body = [retimed(line, stop) for line in body]
+        if transform is not None:
+            body = transform(body)
         lines = [title, f".include {self.header}", f".include {self.netlist}"] + body
         (folder / "run.sp").write_text("\n".join(lines) + "\n")
         self.seconds[name], waves = run_ngspice(folder)
@@ -170,11 +173,15 @@ def retimed(line, stop):
 # Stage runs
 # -----------------------------------------------------------------------------
 
-def timing(simulate, whole=False):
+def timing(simulate, whole=False, meters=None):
     """Stage delays in ns of both ports, and the decks' waveforms. Without
-    whole, each deck stops once its measured accesses are done."""
-    proc = simulate("proc_stages", "proc_stages.sp", stop=None if whole else PROC_TIMING_END)
-    dp = simulate("dp_stages", "dp_stages.sp", stop=None if whole else DP_TIMING_END)
+    whole, each deck stops once its measured accesses are done. meters, a
+    transform for each port's deck, meters its control block."""
+    meters = meters or {}
+    proc = simulate("proc_stages", "proc_stages.sp", stop=None if whole else PROC_TIMING_END,
+                    transform=meters.get("proc"))
+    dp = simulate("dp_stages", "dp_stages.sp", stop=None if whole else DP_TIMING_END,
+                  transform=meters.get("dp"))
     figures = stages.proc_stages(*proc, PROC_EDGES[:len(PROC_ACCESSES)], PROC_ACCESSES)
     figures.update(stages.dp_stages(*dp, DP_EDGES, DP_OUTPUTS))
     return figures, proc, dp
@@ -314,8 +321,11 @@ def access_command(simulate, folder, model):
 
 def power_command(simulate, folder, model):
     blocks, arrays = standby(simulate)
-    figures, proc, dp = timing(simulate, whole=True)
+    meters = {port: energy.Meters(port) for port in energy.PORTS}
+    figures, proc, dp = timing(simulate, whole=True, meters=meters)
     figures.update(energies(proc, dp, blocks))
+    figures.update(energy.port_figures("proc", proc, PROC_EDGES, meters["proc"]))
+    figures.update(energy.port_figures("dp", dp, DP_EDGES, meters["dp"]))
 
     figures.update(stages.standby_figures(blocks, STANDBY_BLOCKS, arrays, BITS))
     write_parameters(folder, parameters(figures, checks.supply_level(proc[1]), power=True))
