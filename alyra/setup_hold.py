@@ -56,7 +56,7 @@ WINDOW = 1.2e-9
 REPLAY_LEAD = 0.3e-9
 
 # A pin's move for an edge is looked for from EARLY before it to LATE after it.
-# With the brackets' ends and the 1.3 ns period, the moves for the neighbouring
+# With the brackets' ends and the 1.5 ns period, the moves for the neighbouring
 # edges stay outside.
 EARLY = 0.8e-9
 LATE = 0.55e-9

@@ -29,11 +29,13 @@ xdelay_en    en_d        proc_en                        vdd vss sg13g2_buf_1
 xdelay_we    we_d        proc_we                        vdd vss sg13g2_buf_1
 
 * input registers
-xaddr0       addr0       addr0_b     clk  addr0_d     high  vdd vss sg13g2_dfrbp_1
-xaddr1       addr1       addr1_b     clk  addr1_d     high  vdd vss sg13g2_dfrbp_1
-xaddr2       addr2       addr2_b     clk  addr2_d     high  vdd vss sg13g2_dfrbp_1
-xaddr3       addr3       addr3_b     clk  addr3_d     high  vdd vss sg13g2_dfrbp_1
-xen          en_q        en_b        clk  en_d        high  vdd vss sg13g2_dfrbp_1
+* Those whose Q_N is unused are the kit's cells without it, which draw about 5 fJ
+* less on each change of Q.
+xaddr0       addr0       clk  addr0_d     high  vdd vss sg13g2_dfrbpq_1
+xaddr1       addr1       clk  addr1_d     high  vdd vss sg13g2_dfrbpq_1
+xaddr2       addr2       clk  addr2_d     high  vdd vss sg13g2_dfrbpq_1
+xaddr3       addr3       clk  addr3_d     high  vdd vss sg13g2_dfrbpq_1
+xen          en_q        clk  en_d        high  vdd vss sg13g2_dfrbpq_1
 xwe          we_q        we_b        clk  we_d        high  vdd vss sg13g2_dfrbp_1
 
 * replica register
@@ -46,25 +48,25 @@ creplica_pd  replica_pd  vss  10f
 
 * data registers
 * Each keeps its word through D, loads proc_din through its scan input on a write,
-* and takes the ungated clock. A clock
-* gate in front of them adds 0.2 to 0.48 ns, more than a user register's clock to
-* pin, and the next cycle's word is then written.
+* and takes the ungated clock. A clock gate in front of them adds 0.2 to 0.48 ns,
+* more than a user register's clock to pin, and the next cycle's word is then
+* written.
 * The word loads whenever proc_we is high, so proc_en has one register to meet. A
 * word loaded without proc_en is never written. The buffer keeps the twelve scan
 * enables off the pin.
 xwrite_data  write_data  we_d                           vdd vss sg13g2_buf_2
-xdin0        din0        din0_b      clk  din0        high_data  proc_din0   write_data vdd vss sg13g2_sdfrbp_1
-xdin1        din1        din1_b      clk  din1        high_data  proc_din1   write_data vdd vss sg13g2_sdfrbp_1
-xdin2        din2        din2_b      clk  din2        high_data  proc_din2   write_data vdd vss sg13g2_sdfrbp_1
-xdin3        din3        din3_b      clk  din3        high_data  proc_din3   write_data vdd vss sg13g2_sdfrbp_1
-xdin4        din4        din4_b      clk  din4        high_data  proc_din4   write_data vdd vss sg13g2_sdfrbp_1
-xdin5        din5        din5_b      clk  din5        high_data  proc_din5   write_data vdd vss sg13g2_sdfrbp_1
-xdin6        din6        din6_b      clk  din6        high_data  proc_din6   write_data vdd vss sg13g2_sdfrbp_1
-xdin7        din7        din7_b      clk  din7        high_data  proc_din7   write_data vdd vss sg13g2_sdfrbp_1
-xdin8        din8        din8_b      clk  din8        high_data  proc_din8   write_data vdd vss sg13g2_sdfrbp_1
-xdin9        din9        din9_b      clk  din9        high_data  proc_din9   write_data vdd vss sg13g2_sdfrbp_1
-xdin10       din10       din10_b     clk  din10       high_data  proc_din10  write_data vdd vss sg13g2_sdfrbp_1
-xdin11       din11       din11_b     clk  din11       high_data  proc_din11  write_data vdd vss sg13g2_sdfrbp_1
+xdin0        din0        clk  din0        high_data  proc_din0   write_data vdd vss sg13g2_sdfrbpq_1
+xdin1        din1        clk  din1        high_data  proc_din1   write_data vdd vss sg13g2_sdfrbpq_1
+xdin2        din2        clk  din2        high_data  proc_din2   write_data vdd vss sg13g2_sdfrbpq_1
+xdin3        din3        clk  din3        high_data  proc_din3   write_data vdd vss sg13g2_sdfrbpq_1
+xdin4        din4        clk  din4        high_data  proc_din4   write_data vdd vss sg13g2_sdfrbpq_1
+xdin5        din5        clk  din5        high_data  proc_din5   write_data vdd vss sg13g2_sdfrbpq_1
+xdin6        din6        clk  din6        high_data  proc_din6   write_data vdd vss sg13g2_sdfrbpq_1
+xdin7        din7        clk  din7        high_data  proc_din7   write_data vdd vss sg13g2_sdfrbpq_1
+xdin8        din8        clk  din8        high_data  proc_din8   write_data vdd vss sg13g2_sdfrbpq_1
+xdin9        din9        clk  din9        high_data  proc_din9   write_data vdd vss sg13g2_sdfrbpq_1
+xdin10       din10       clk  din10       high_data  proc_din10  write_data vdd vss sg13g2_sdfrbpq_1
+xdin11       din11       clk  din11       high_data  proc_din11  write_data vdd vss sg13g2_sdfrbpq_1
 
 * window chain, five cells set the window and two more the precharge tap
 xdelay0      delay0      replica_pd                     vdd vss sg13g2_dlygate4sd3_1

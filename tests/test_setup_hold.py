@@ -430,17 +430,19 @@ def test_main_without_signoff_fails(monkeypatch, capsys):
 PINS = {
     "sg13g2_dfrbp_1":  ("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"),
     "sg13g2_sdfrbp_1": ("Q", "Q_N", "CLK", "D", "RESET_B", "SCD", "SCE", "VDD", "VSS"),
+    "sg13g2_dfrbpq_1": ("Q", "CLK", "D", "RESET_B", "VDD", "VSS"),
+    "sg13g2_sdfrbpq_1": ("Q", "CLK", "D", "RESET_B", "SCD", "SCE", "VDD", "VSS"),
     "sg13g2_buf_1":    ("X", "A", "VDD", "VSS"),
     "sg13g2_buf_2":    ("X", "A", "VDD", "VSS"),
     "sg13g2_buf_4":    ("X", "A", "VDD", "VSS"),
 }
-REGISTERS = ("sg13g2_dfrbp_1", "sg13g2_sdfrbp_1")
+REGISTERS = ("sg13g2_dfrbp_1", "sg13g2_sdfrbp_1", "sg13g2_dfrbpq_1", "sg13g2_sdfrbpq_1")
 BLOCKS = {
     "alyra_control_proc": ("proc_clk", ["proc_en", "proc_we"] + [f"proc_addr{bit}" for bit in range(4)]
                            + [f"proc_din{bit}" for bit in range(12)]),
     "alyra_control_dp":   ("dp_clk", [f"dp_addr{bit}" for bit in range(4)]),
 }
-PROBES = {"proc_addr": "probe_data", "proc_en": "probe_data", "proc_din": "probe_scan_data",
+PROBES = {"proc_addr": "probe_buffered_data", "proc_en": "probe_buffered_data", "proc_din": "probe_scan_data",
           "proc_we": "probe_write", "dp_addr": "probe_data"}
 
 
@@ -484,7 +486,7 @@ def test_every_input_has_the_loads_of_its_probe(block):
         probe = instances(probes, PROBES[re.sub(r"\d+$", "", pin)])
         assert loads(cells, pin) == loads(probe, "pin"), pin
         for cell, pins in cells.values():
-            if cell == "sg13g2_sdfrbp_1" and pins["SCD"] == pin:
+            if cell in ("sg13g2_sdfrbp_1", "sg13g2_sdfrbpq_1") and pins["SCD"] == pin:
                 assert pins["D"] == pins["Q"], pin
         driven = [pins["X"] for cell, pins in cells.values() if cell.startswith("sg13g2_buf") and pins["A"] == pin]
         probe_driven = [pins["X"] for cell, pins in probe.values() if cell.startswith("sg13g2_buf") and pins["A"] == "pin"]

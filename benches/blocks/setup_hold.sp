@@ -8,10 +8,10 @@
 .include $ROOT/spice/alyra_control_dp.spice
 
 * clock edges in ns; setup_hold_probes.sp repeats the period from e1
-.param e1     = 0.7
-.param period = 1.3
+.param e1     = 0.9
+.param period = 1.5
 .param high   = 0.5
-.param end    = 2.6
+.param end    = 3.0
 .param ramp   = 0.05
 
 * clocks, and inputs that change between the edges

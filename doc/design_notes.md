@@ -78,3 +78,9 @@ The 3 ns stretch is missed, and every attempt below kept the replica stack and i
 2. A `case` on a text variable in the Icarus bench failed at run time with a VVP ERROR line while vvp still exited 0. The bench uses an if/else chain instead, and alyra/bist.py fails a run on any VVP ERROR line or any output on stderr.
 3. The reset test's check word was 18 bits wide against 20 output bits, so an X on done and fail went uncounted. The word is now sized with `$bits` of the outputs.
 4. OpenSTA reports outputs without an output delay only as a warning ("output ports missing set_output_delay"), which the first flow script did not read. Any warning of that check now fails the run.
+
+## 10. Wire loads and input hold
+
+1. With an estimated wire on every control net (spice/alyra_wires.spice and the wire sections of both control blocks), the processor clock net alone carries 46 fF, and the worst hold at ff rose from 0.088 to 0.116 ns at -40 C and 0.114 ns at 105 C (proc_addr), with proc_we at 0.108 ns, against the 0.1 ns of input_hold_fast (`signoff sim signoff/alyra.toml setup_hold --corner ff --at temp=-40,105`, schematic control blocks). One sg13g2_buf_1 now sits between each address, enable and write-enable pin and its register, and the worst hold at ff is 0.076 ns at -40 C and 0.075 ns at 105 C, set by dp_addr. The setup probes carry the same buffers and the write-data wire, and a test holds each probe to its block's loads.
+2. The setup_hold bench could not record the processor clock at ss once the clock net carried its wire: the recorded period started 0.4 ns into the run, when the buffered clock was still 19 mV off the rail after the supply ramp, and it ended while the falling edge was 40 mV off it. The first edge moved from 0.7 to 0.9 ns and the period from 1.3 to 1.5 ns.
+3. The kit's registers without Q_N (sg13g2_dfrbpq_1) on the datapath address gave a hold of 0.131 ns at ff and 105 C against 0.075 ns for sg13g2_dfrbp_1 in the same bench, although the typical and fast Liberty give both cells the same hold. The datapath address registers, which have no input buffer, stay sg13g2_dfrbp_1.
