@@ -61,14 +61,13 @@ cpre     pre_d_b 0 12f
 * start
 * Each done is held high for the first 0.5 ns, as a replica rbl at 0 V holds it at
 * power-up. That opens every last-read latch, so each window starts closed whatever
-* state the replica register powers up in, and the switches then leave done to the
-* replica columns.
-.model hold_high sw vt={vdd/2} vh=0.1 ron=100 roff=1e12
-vstart   start 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
-shold    done   vdd start 0 hold_high
-shold_a  done_a vdd start 0 hold_high
-shold_b  done_b vdd start 0 hold_high
-shold_c  done_c vdd start 0 hold_high
+* state the replica register powers up in. The tristate drivers then turn off and
+* leave done to the replica columns.
+vstart_b start_b 0 pwl(0 0 0.5n 0 0.6n {vdd})
+xhold    done   vbench start_b vbench 0 sg13g2_ebufn_2
+xhold_a  done_a vbench start_b vbench 0 sg13g2_ebufn_2
+xhold_b  done_b vbench start_b vbench 0 sg13g2_ebufn_2
+xhold_c  done_c vbench start_b vbench 0 sg13g2_ebufn_2
 
 * power-up copies, clocked from 12 ns, enable loaded like the decoder
 * last read differs while done is high: a clock edge at 0.2 ns
