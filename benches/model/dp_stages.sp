@@ -81,7 +81,10 @@ cout_dp_dout1   dp_dout1   0 10f
 
 * output latch start
 * dp_dout0 is held low and dp_dout1 high until 2 ns, so the first read moves
-* both whatever state the latches power up in.
+* both whatever state the latches power up in. The switches stay ideal because
+* a kit tristate (sg13g2_ebufn_2) left its off-state load on the latch: on the
+* store node it slowed both output stages by about 0.1 ns at tt, and on dp_dout
+* by about 30 ps.
 .model hold sw vt={vdd/2} vh=0.1 ron=100 roff=1e12
 vstart start 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 shold0 xcolumn0.xsense_dp_store vdd start 0 hold

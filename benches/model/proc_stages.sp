@@ -77,7 +77,10 @@ cout_dp_dout1   dp_dout1   0 10f
 
 * sense latch start
 * proc_dout0 is held low and proc_dout1 high until 2 ns, so the first read
-* moves both whatever state the latches power up in.
+* moves both whatever state the latches power up in. The switches stay ideal
+* because a kit tristate (sg13g2_ebufn_2) left on state_b slowed the output
+* stages by 87 ps (rise) and 195 ps (fall) at tt, and proc_dout does not feed
+* back into the latch.
 .model hold sw vt={vdd/2} vh=0.1 ron=100 roff=1e12
 vstart start 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 shold0 xcolumn0.xsense_state_b vdd start 0 hold
