@@ -47,9 +47,9 @@ The table below lists every row of the specification with its figure in this rel
 | Stretch: pattern at 0.96 V, ss, 0 C | 0 bit errors | 0 of 1,308 bits wrong, met | pattern, extracted column |
 | Stretch: datapath access | at most 3 ns | 3.62 ns, missed after three recorded attempts | access, extracted column |
 
-The project adds rows of its own, all met at every corner of their benches: setup and hold of every input below a kit register's clock to pin (worst hold 0.088 ns at ff), 0 bit errors with every input launched by a kit register at ff and ss, the control order (decoder and order), a -4 sigma cell writing and reading within the processor windows (proc_timing), a replica at least 1.5 times slower than a -4 sigma read stack on the extracted rbl (replica), and the datapath control's recovery from every power-up state (control_dp). The drawn column is DRC and LVS clean and passes its own bench at tt, ss and ff (signoff/alyra_column.toml). Every block also meets its rows at eight crossings of the supply, temperature and process ranges (doc/crossings.md, outside CI).
+The project adds rows of its own, all met at every corner of their benches: setup and hold of every input below a kit register's clock to pin (worst hold 0.088 ns at ff), 0 bit errors with every input launched by a kit register at ff and ss, the control order (decoder and order), a -4 sigma cell writing and reading within the processor windows (proc_timing), a replica at least 1.5 times slower than a -4 sigma read stack on the extracted rbl (replica), and the datapath control's recovery from every power-up state, with its rbl precharge off before the read word lines rise (control_dp). The drawn column is DRC and LVS clean and passes its own bench at tt, ss and ff (signoff/alyra_column.toml). Every block also meets its rows at eight crossings of the supply, temperature and process ranges (doc/crossings.md, outside CI).
 
-Four planted faults run in CI, each a patch applied to a copy: a slip in the drawing script (caught by the kit's DRC), the processor precharge turned back on from the window end instead of its later tap (precharge_after_wordline), a net label that shorts two devices out of the replica's weak stack, which moves the model's replica stage (replica_margin), and a March element that counts up instead of down (bist_bench). signoff/pending holds the 3 ns access stretch and the whole-macro standby stretch with their best figures, and a tool row: the kit's KLayout deck does not check a wide line's space against a wide neighbour, so the project's rule script (alyra/rules.py, run by `make test`) stands in for it. The datasheet (doc/datasheet.md) gives the pins with setup and hold, the collisions, every row at each corner, the timing of each port, energy and leakage, the model, the self-test controller, the layout and the run times.
+Five planted faults run in CI, each a patch applied to a copy: a slip in the drawing script (caught by the kit's DRC), the processor precharge turned back on from the window end instead of its later tap (precharge_after_wordline), a net label that shorts two devices out of the replica's weak stack, which moves the model's replica stage (replica_margin), the datapath precharge turned off from the first window tap instead of the pending read, which slows the same stage from the control side (dp_precharge_off_first), and a March element that counts up instead of down (bist_bench). signoff/pending holds the 3 ns access stretch and the whole-macro standby stretch with their best figures, and a tool row: the kit's KLayout deck does not check a wide line's space against a wide neighbour, so the project's rule script (alyra/rules.py, run by `make test`) stands in for it. The datasheet (doc/datasheet.md) gives the pins with setup and hold, the collisions, every row at each corner, the timing of each port, energy and leakage, the model, the self-test controller, the layout and the run times.
 
 ## 3. Building and testing
 
