@@ -82,13 +82,19 @@ xwindow      window      replica_pd  replica_end        vdd vss sg13g2_xor2_1
 xenable      enable_int  window  en_q                   vdd vss sg13g2_and2_1
 xwrite       write_int   window  en_q  we_q             vdd vss sg13g2_and3_1
 xread        read_int    window  en_q  we_b             vdd vss sg13g2_and3_1
+
+* line drivers
+* enable keeps a buf_4, because with a buf_2 the word lines fell late enough at ss
+* for precharge to come back 11 ps before them. The other three lines take buf_2,
+* which saves about 2 uW at tt and leaves every order and window row met.
 xbenable     enable      enable_int                     vdd vss sg13g2_buf_4
-xbwrite      write       write_int                      vdd vss sg13g2_buf_4
-xbread       read        read_int                       vdd vss sg13g2_buf_4
+xbwrite      write       write_int                      vdd vss sg13g2_buf_2
+xbread       read        read_int                       vdd vss sg13g2_buf_2
 
 * precharge off from the clock edge to the tap
 xprecharge   pre_p_b_int replica     replica_tap        vdd vss sg13g2_xor2_1
-xbprecharge  pre_p_b     pre_p_b_int                    vdd vss sg13g2_buf_4
+xbprecharge  pre_p_b     pre_p_b_int                    vdd vss sg13g2_buf_2
+
 * -----------------------------------------------------------------------------
 * Estimated wires
 * -----------------------------------------------------------------------------
