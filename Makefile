@@ -99,6 +99,24 @@ $(LAYOUT): layout/alyra_column.tcl layout/alyra_draw.tcl
 $(BUILD)/layout/alyra_cell.gds $(BUILD)/layout/alyra_cell.mag $(BUILD)/layout/alyra_column.mag: $(LAYOUT)
 
 # -----------------------------------------------------------------------------
+# Drawn word-line driver stacks
+# -----------------------------------------------------------------------------
+
+DECODERS   := $(BUILD)/layout/alyra_decoder_proc.gds
+
+layout: $(DECODERS)
+
+$(DECODERS): layout/alyra_decoder.tcl layout/alyra_draw.tcl
+	@mkdir -p $(@D) $${HOME:-/tmp}
+	rm -f $(@D)/alyra_decoder_proc.* $(@D)/alyra_decoder_dp.*
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/decoder_magic.log 2>&1
+	@for cell in alyra_decoder_proc alyra_decoder_dp; do \
+	    [ -s $(@D)/$$cell.gds ] && [ -s $(@D)/$$cell.mag ] || { echo "$(@D)/$$cell: not written, see $(@D)/decoder_magic.log"; exit 1; }; \
+	done
+
+$(BUILD)/layout/alyra_decoder_dp.gds: $(DECODERS)
+
+# -----------------------------------------------------------------------------
 # Replica load from the column extraction
 # -----------------------------------------------------------------------------
 # The replica's rbl load is the extracted column's rbl wiring, so a change in

@@ -6,7 +6,7 @@
 * trivial one at 0 V. A fixed supply left the PSP devices, which add no gmin,
 * without an operating point at sf, 1.08 V and 105 C.
 .option rshunt=1e10
-.include $ROOT/spice/alyra_row_decoder.spice
+.include $ROOT/spice/alyra_decoder_dp.spice
 .include $ROOT/spice/alyra_control_dp.spice
 
 * reads of rows 3, 12, 7 and 8
@@ -34,7 +34,7 @@ xbaddr3  dp_addr3 addr3_src vbench 0 sg13g2_buf_1
 vdd vdd 0 pwl(0 0 0.1n {vdd})
 xdut dp_clk dp_addr0 dp_addr1 dp_addr2 dp_addr3 done addr0 addr1 addr2 addr3 enable pre_d_b capture rwl_replica
 + vdd 0 alyra_control_dp
-xdecoder addr0 addr1 addr2 addr3 enable rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd 0 alyra_row_decoder
+xdecoder addr0 addr1 addr2 addr3 enable rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd 0 alyra_decoder_dp
 xreplica rwl_replica pre_d_b done vdd 0 alyra_replica
 
 * 12 columns of load: 12 read stacks and the wire on an rwl, 12 latches on capture,

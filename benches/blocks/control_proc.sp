@@ -3,7 +3,7 @@
 * The PSP devices add no gmin, so stack nodes left floating at ss and -40 C stall the
 * operating point. A 1 Tohm shunt on every node settles it.
 .option rshunt=1e12
-.include $ROOT/spice/alyra_row_decoder.spice
+.include $ROOT/spice/alyra_decoder_proc.spice
 .include $ROOT/spice/alyra_control_proc.spice
 
 * cycles: write 5, read 5, write 10, read 10, idle
@@ -52,7 +52,7 @@ vdd vdd 0 {vdd}
 xdut proc_clk proc_en proc_we proc_addr0 proc_addr1 proc_addr2 proc_addr3 proc_din0 proc_din1 proc_din2 proc_din3 proc_din4 proc_din5 proc_din6 proc_din7 proc_din8 proc_din9 proc_din10 proc_din11
 + addr0 addr1 addr2 addr3 enable pre_p_b write read din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11
 + vdd 0 alyra_control_proc
-xdecoder addr0 addr1 addr2 addr3 enable wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 alyra_row_decoder
+xdecoder addr0 addr1 addr2 addr3 enable wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 alyra_decoder_proc
 
 * 12 columns of load: 24 access gates and the wire on a wl, 24 write pull-downs,
 * 24 latch inputs, 36 precharge gates and 12 wire segments on each control line

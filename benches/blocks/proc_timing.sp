@@ -1,7 +1,7 @@
 * proc_timing.sp    processor write and read of a -4 sigma cell
 .include $ROOT/benches/lib/bench_supply.sp
 .option rshunt=1e12
-.include $ROOT/spice/alyra_row_decoder.spice
+.include $ROOT/spice/alyra_decoder_proc.spice
 .include $ROOT/spice/alyra_column.spice
 .include $ROOT/spice/alyra_control_proc.spice
 
@@ -40,7 +40,7 @@ xcontrol proc_clk proc_en proc_we proc_addr0 proc_low proc_low proc_low
 + vdd 0 alyra_control_proc
 xdecoder addr0 addr1 addr2 addr3 enable
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vdd 0 alyra_row_decoder
++ vdd 0 alyra_decoder_proc
 
 * -----------------------------------------------------------------------------
 * Column under test

@@ -1,6 +1,6 @@
 * row_decoder.sp    row decoder, unselected word-line peaks
 .include $ROOT/benches/lib/bench_supply.sp
-.include $ROOT/spice/alyra_row_decoder.spice
+.include $ROOT/spice/alyra_decoder_proc.spice
 
 * address and replica toggle
 vbench vbench 0 {vdd}
@@ -26,7 +26,7 @@ xbenable enable window    vbench 0 sg13g2_buf_4
 
 * decoder
 vdd vdd 0 {vdd}
-xdut addr0 addr1 addr2 addr3 enable wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 alyra_row_decoder
+xdut addr0 addr1 addr2 addr3 enable wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 alyra_decoder_proc
 
 * word-line loads, 24 access gates and 12 segments each
 xa0_0 vdd wl0 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u

@@ -2,7 +2,8 @@
 * periphery.sp    both ports' control, row decoders and replica
 * =============================================================================
 
-.include $ROOT/spice/alyra_row_decoder.spice
+.include $ROOT/spice/alyra_decoder_proc.spice
+.include $ROOT/spice/alyra_decoder_dp.spice
 .include $ROOT/spice/alyra_control_proc.spice
 .include $ROOT/spice/alyra_control_dp.spice
 
@@ -23,7 +24,7 @@ xcontrol_proc proc_clk proc_en proc_we proc_addr0 proc_addr1 proc_addr2 proc_add
 + vdd vss alyra_control_proc
 xdecoder_proc paddr0 paddr1 paddr2 paddr3 penable
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vdd vss alyra_row_decoder
++ vdd vss alyra_decoder_proc
 
 * datapath port
 xcontrol_dp dp_clk dp_addr0 dp_addr1 dp_addr2 dp_addr3 done
@@ -31,7 +32,7 @@ xcontrol_dp dp_clk dp_addr0 dp_addr1 dp_addr2 dp_addr3 done
 + vdd vss alyra_control_dp
 xdecoder_dp daddr0 daddr1 daddr2 daddr3 denable
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ vdd vss alyra_row_decoder
++ vdd vss alyra_decoder_dp
 xreplica rwl_replica pre_d_b done vdd vss alyra_replica
 
 * estimated wire loads, as in the macro

@@ -5,7 +5,7 @@
 .include $ROOT/benches/lib/input_harness.sp
 .include $ROOT/benches/lib/ramp_breakpoints.sp
 .include $ROOT/benches/stimulus/model_stages_stimulus.sp
-.include $ROOT/spice/alyra_row_decoder.spice
+.include $ROOT/spice/alyra_decoder_dp.spice
 .include $ROOT/spice/alyra_control_dp.spice
 .include $ROOT/build/loads/column_loads.spice
 
@@ -29,7 +29,7 @@ xcontrol dp_clk dp_addr0 dp_addr1 dp_addr2 dp_addr3 done
 + vdd_control 0 alyra_control_dp
 xdecoder addr0 addr1 addr2 addr3 enable
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ vdd_decoder 0 alyra_row_decoder
++ vdd_decoder 0 alyra_decoder_dp
 xreplica rwl_replica pre_d_b done vdd_replica 0 alyra_replica
 
 * estimated wire loads, as in the macro

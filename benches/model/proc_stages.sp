@@ -5,7 +5,7 @@
 .include $ROOT/benches/lib/input_harness.sp
 .include $ROOT/benches/lib/ramp_breakpoints.sp
 .include $ROOT/benches/stimulus/model_stages_stimulus.sp
-.include $ROOT/spice/alyra_row_decoder.spice
+.include $ROOT/spice/alyra_decoder_proc.spice
 .include $ROOT/spice/alyra_control_proc.spice
 .include $ROOT/build/loads/column_loads.spice
 
@@ -30,7 +30,7 @@ xcontrol proc_clk proc_en proc_we proc_addr0 proc_addr1 proc_addr2 proc_addr3
 + vdd_control 0 alyra_control_proc
 xdecoder addr0 addr1 addr2 addr3 enable
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vdd_decoder 0 alyra_row_decoder
++ vdd_decoder 0 alyra_decoder_proc
 
 * estimated wire loads, as in the macro
 cwire_pre_p_b pre_p_b 0 10.8f

@@ -4,7 +4,8 @@
 .option method=gear reltol=1e-3 rshunt=1e12
 .include $ROOT/benches/lib/input_harness.sp
 .include $ROOT/benches/lib/ramp_breakpoints.sp
-.include $ROOT/spice/alyra_row_decoder.spice
+.include $ROOT/spice/alyra_decoder_proc.spice
+.include $ROOT/spice/alyra_decoder_dp.spice
 .include $ROOT/spice/alyra_control_proc.spice
 .include $ROOT/spice/alyra_control_dp.spice
 
@@ -57,13 +58,13 @@ xcontrol_proc proc_clk proc_en proc_we proc_addr0 proc_addr1 proc_addr2 proc_add
 + vdd_control_proc 0 alyra_control_proc
 xdecoder_proc paddr0 paddr1 paddr2 paddr3 penable
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vdd_decoder_proc 0 alyra_row_decoder
++ vdd_decoder_proc 0 alyra_decoder_proc
 xcontrol_dp dp_clk dp_addr0 dp_addr1 dp_addr2 dp_addr3 done
 + daddr0 daddr1 daddr2 daddr3 denable pre_d_b capture rwl_replica
 + vdd_control_dp 0 alyra_control_dp
 xdecoder_dp daddr0 daddr1 daddr2 daddr3 denable
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ vdd_decoder_dp 0 alyra_row_decoder
++ vdd_decoder_dp 0 alyra_decoder_dp
 xreplica rwl_replica pre_d_b done vdd_replica 0 alyra_replica
 xcolumn wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
