@@ -14,9 +14,9 @@ ALYRA is a 16-word by 12-bit dual-port register file for IHP SG13G2 at 1.2 V. It
      | addr,     | pre_p_b | write  | read   | din      +--+--------+-----+----+-+
      | enable    |         |        |        |             | addr,  |     |    ^ done
  +---v---------------+     |        |        |          +--v-----+  |     |  +-+------------+
- | alyra_row_decoder |     |        |        |          | alyra_ |  |     |  | alyra_replica|
- | wl[15:0]          |     |        |        |          | row_   |  |     +--> replica rbl  |
- +---+---------------+     |        |        |          | decoder|  |        +--------------+
+ | alyra_decoder_    |     |        |        |          | alyra_ |  |     |  | alyra_replica|
+ | proc, wl[15:0]    |     |        |        |          | decoder|  |     +--> replica rbl  |
+ +---+---------------+     |        |        |          | _dp    |  |        +--------------+
      |                     v        v        v          +--+-----+  | pre_d_b, capture
      +------> 12 x alyra_column: 16 x alyra_cell, alyra_precharge, <+---------+
               alyra_write_driver, alyra_sense_proc, alyra_sense_dp
@@ -59,7 +59,7 @@ Two commands do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, draws and extracts the column, writes every netlist, then runs the whole-array pattern at the typical corner |
+| `make` | installs the Python packages, draws the column and the word-line driver stacks, extracts the column, writes every netlist, then runs the whole-array pattern at the typical corner |
 | `make test` | installs the Python packages, builds the layout and every netlist, runs the rule script and the Python and model tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 `.ci/run` checks the tools, installs the Python packages in requirements.txt and runs `make test`. `make crossings` reruns the block benches at the corner crossings and rewrites doc/crossings.md (about 20 minutes on two cores). `make sweep` reruns the cell sizing sweep of doc/cell_sizing.md (about 6 minutes on two cores), and `make stimulus` rewrites the macro benches' input sources from alyra/sequences.py. `make record PARAMS=FILE` runs the model's 100,000-cycle record on a model bench's alyra_params.svh, `make curves` and `make butterfly` redraw the datasheet's access curves and butterfly, and `make bist` and `make bist-flow` run the self-test bench and flow outside signoff.
@@ -71,8 +71,8 @@ The sources are arranged as below.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics, and the project's MOS symbols that carry junction areas |
-| spice/ | the levels above the leaves: row decoder, column, both control blocks and the top cell alyra |
-| layout/ | the Magic Tcl script that draws the bit cell and the bit column |
+| spice/ | the levels above the leaves: the two word-line driver stacks, column, both control blocks and the top cell alyra |
+| layout/ | the Magic Tcl scripts that draw the bit cell, the bit column and the two word-line driver stacks, and their shared drawing procedures |
 | model/ | the timed real-number SystemVerilog model |
 | rtl/ | the March C- self-test controller |
 | flow/ | the controller's OpenROAD flow configuration and constraints |
