@@ -70,8 +70,10 @@ test: requirements netlists rules
 
 .PHONY: rules
 
-rules: $(BUILD)/layout/alyra_column.gds
-	$(PYTHON) -m alyra.rules $< alyra_column
+rules: $(BUILD)/layout/alyra_column.gds $(BUILD)/layout/alyra_decoder_proc.gds $(BUILD)/layout/alyra_decoder_dp.gds
+	@for cell in alyra_column alyra_decoder_proc alyra_decoder_dp; do \
+	    echo "$$cell:"; $(PYTHON) -m alyra.rules $(BUILD)/layout/$$cell.gds $$cell || exit 1; \
+	done
 
 # -----------------------------------------------------------------------------
 # Drawn bit cell and column
