@@ -84,3 +84,13 @@ The 3 ns stretch is missed, and every attempt below kept the replica stack and i
 1. With an estimated wire on every control net (spice/alyra_wires.spice and the wire sections of both control blocks), the processor clock net alone carries 46 fF, and the worst hold at ff rose from 0.088 to 0.116 ns at -40 C and 0.114 ns at 105 C (proc_addr), with proc_we at 0.108 ns, against the 0.1 ns of input_hold_fast (`signoff sim signoff/alyra.toml setup_hold --corner ff --at temp=-40,105`, schematic control blocks). One sg13g2_buf_1 now sits between each address, enable and write-enable pin and its register, and the worst hold at ff is 0.076 ns at -40 C and 0.075 ns at 105 C, set by dp_addr. The setup probes carry the same buffers and the write-data wire, and a test holds each probe to its block's loads.
 2. The setup_hold bench could not record the processor clock at ss once the clock net carried its wire: the recorded period started 0.4 ns into the run, when the buffered clock was still 19 mV off the rail after the supply ramp, and it ended while the falling edge was 40 mV off it. The first edge moved from 0.7 to 0.9 ns and the period from 1.3 to 1.5 ns.
 3. The kit's registers without Q_N (sg13g2_dfrbpq_1) on the datapath address gave a hold of 0.131 ns at ff and 105 C against 0.075 ns for sg13g2_dfrbp_1 in the same bench, although the typical and fast Liberty give both cells the same hold. The datapath address registers, which have no input buffer, stay sg13g2_dfrbp_1.
+
+## 11. Power against the 0.36 mW stretch
+
+The wire loads took the power row from 0.373 to 0.386 mW at tt, and the input buffers of section 10 to 0.389 mW (power bench, `signoff sim signoff/alyra.toml power --corner tt`, schematic control blocks, extracted column). The cuts below follow the order of the plan's lever table, each measured on the same bench. The energy table of the datasheet (section 5) comes from the model_power run's metered cells.
+
+1. Processor read bitline swing, not built. In the stage deck at tt a nominal cell pulls blb through the 0.6 V sense trip 0.35 ns after the word line rises and to 0.1 V at 0.60 ns, while the word line stays open 1.86 ns. A read costs 58 fJ a column, about 24 fJ of it the bitline's full swing. A window closed by a processor replica must still hold a -4 sigma cell with margin at ss, where read_in_window has 0.26 ns to spare, so at tt it would close well after a nominal bitline has reached ground and the swing would stay. A window closed by the set sense latch needs a signal out of the drawn column, which is left for a later drawing.
+2. Register clock energy. The typical Liberty gives the kit registers with and without Q_N the same clock energy (about 21 fJ a cycle with D steady), so only Q_N's own switching can be saved. The processor address, enable and data registers, whose Q_N is unused, became sg13g2_dfrbpq_1 and sg13g2_sdfrbpq_1, and the power fell from 0.389 to 0.384 mW with the datapath address registers changed too. Those four went back to sg13g2_dfrbp_1 for hold (section 10, item 3). Transistor-level registers were not tried; they would need their own setup and hold in the probes.
+3. Delay chains and line drivers. The window chains were not cut, because the window rows set their length and sg13g2_dlygate4sd3_1 already gives the kit's longest delay for its energy (158 fJ a cycle for the processor chain, 96 fJ for the datapath's two cells). With buf_2 in place of buf_4 on the processor's enable, write, read and precharge lines the power was 0.379 mW, but precharge came back 11 ps before the word lines fell at ss (precharge_after_wordline, order bench). With enable back on its buf_4 every order and window row is met at tt, ss and ff and the power is 0.382 mW, which is kept.
+
+The stretch is missed by about 22 uW after these three attempts and stays in signoff/pending with its best figure. The largest items left are the data registers (740 fJ a cycle), the columns (1.07 pJ for both ports) and the processor clock net (202 fJ), whose buffer is not cut because hold rests on it.
