@@ -283,56 +283,6 @@ pin pre_d_b metal1 0 [expr {$yg - 0.13}] 0.26 [expr {$yg + 0.13}]
 # -----------------------------------------------------------------------------
 # Datapath sense: inverters
 # -----------------------------------------------------------------------------
-# Each inverter is a row of its own between vss and vdd rails. The output
-# drops to its Metal2 track on the pull-up drain; the gate contact sits
-# 0.125 um off the gate, away from the output, to clear it on Metal1.
-
-proc inverter {yb xg dir wn wp ntap} {
-    global w
-    set xs [expr {$xg - $dir * 0.285}]
-    set xo [expr {$xg + $dir * 0.285}]
-    set xl [expr {min($xs, $xo) - 0.15}]
-    set xr [expr {max($xs, $xo) + 0.15}]
-    set nb [expr {$yb + 0.42}]
-    if {$wn < 0.3} {
-        set nt [expr {$nb + 0.30}]
-        set nc [expr {$nb + 0.15}]
-        foreach x [list $xs $xo] { rect ndiff [expr {$x - 0.15}] $nb [expr {$x + 0.15}] $nt }
-        rect ndiff $xl [expr {$nc - $wn / 2.0}] $xr [expr {$nc + $wn / 2.0}]
-        set gb [expr {$nc - $wn / 2.0 - 0.18}]
-    } else {
-        set nt [expr {$nb + $wn}]
-        set nc [expr {$nb + $wn / 2.0}]
-        rect ndiff $xl $nb $xr $nt
-        set gb [expr {$nb - 0.18}]
-    }
-    set yp [expr {$nt + 0.31}]
-    set pb [expr {$nt + 0.62}]
-    set pt [expr {$pb + $wp}]
-    set pc [expr {$pb + $wp / 2.0}]
-    set rail [expr {$pt + 0.29}]
-    rect pdiff $xl $pb $xr $pt
-    rect nwell [expr {min($xl, $ntap) - 0.31}] [expr {$pb - 0.31}] [expr {max($xr, $ntap + 0.30) + 0.31}] [expr {$rail + 0.45}]
-    rect nsd $ntap [expr {$rail - 0.21}] [expr {$ntap + 0.30}] [expr {$rail + 0.21}]
-    vgate $xg 0.13 $gb [expr {$pt + 0.18}]
-    set xp [expr {$xg - $dir * 0.125}]
-    pcon $xp $yp
-    band [expr {$yb + 0.13}] 0 $w
-    band $rail 0 $w
-    foreach x [list $xs $xo] {
-        cut ndc $x $nc
-        cut pdc $x $pc
-    }
-    rect metal1 [expr {$xs - 0.13}] [expr {$yb + 0.13}] [expr {$xs + 0.13}] [expr {$nc + 0.13}]
-    rect metal1 [expr {$xs - 0.13}] [expr {$pc - 0.13}] [expr {$xs + 0.13}] $rail
-    mcol $xo [expr {$nc - 0.13}] [expr {$pc + 0.13}]
-    rect metal1 [expr {$xo - 0.15}] [expr {$pc - 0.13}] [expr {$xo + 0.15}] [expr {$pc + 0.13}]
-    cut nsc [expr {$ntap + 0.15}] $rail
-    via $xo $pc
-    via 1.27 [expr {$yb + 0.13}]
-    via 2.08 $rail
-    return [list $xp $yp [expr {$rail + 0.45}] $pc]
-}
 
 # rbl inverter: rbl to rbl_low
 set yrow [expr {$top + 2.15}]

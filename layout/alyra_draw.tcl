@@ -43,14 +43,27 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # The width leaves 0.44 and 0.75 um between rbl and its vss shields: at
 # 0.21 um their sidewall coupling gave rbl twice its estimated load.
+#
+# The replica's dummies are the same cell with a few changes. kind "row" has
+# no bl, blb or rbl contact, q tied to vdd so that the lower read device is
+# on, and wl tied to vss. kind "column" keeps its rbl contact, has no bl or
+# blb contact, and has q tied to vss so that its read stack is off. In both,
+# the unused bitline tracks join the vss strap on the top edge.
 set cell_h 3.14
 set cell_w 6.00
 
-proc draw_cell {} {
+proc draw_cell {{name alyra_cell} {kind cell}} {
     global cell_h cell_w
     set h $cell_h
     set w $cell_w
-    load alyra_cell
+    switch $kind {
+        cell   { set lines {bl blb rbl} }
+        row    { set lines {} }
+        column { set lines {rbl} }
+        default { error "draw_cell: unknown kind $kind" }
+    }
+    set bitline_x {bl 0.45 blb 3.72 rbl 4.84}
+    load $name
     set ytop [expr {$h + 0.15}]
 
     # n-well, reaching past the tie by NW.e
@@ -95,9 +108,10 @@ proc draw_cell {} {
     rect poly 2.855 1.54 5.17 1.67
 
     # Metal1: bitline lands, word-line bands, q, qb and supplies
-    rect metal1 0.27 -0.13 0.63 0.13
-    rect metal1 3.54 -0.13 3.90 0.13
-    rect metal1 4.66 -0.13 5.02 0.13
+    foreach line $lines {
+        set x [dict get $bitline_x $line]
+        rect metal1 [expr {$x - 0.18}] -0.13 [expr {$x + 0.18}] 0.13
+    }
     rect metal1 0 0.31 $w 0.57
     rect metal1 0 0.75 $w 1.01
     rect metal1 0.32 1.19 2.29 1.45
@@ -120,7 +134,10 @@ proc draw_cell {} {
 
     # contacts, every cut edge on the 0.01 um grid: Magic moves a cut drawn
     # half a step off it out of its enclosure (Cnt.c)
-    foreach {x y} {0.45 0 0.45 1.32 3.72 0 3.72 1.32 4.84 0} {
+    foreach line $lines {
+        cut ndc [dict get $bitline_x $line] 0
+    }
+    foreach {x y} {0.45 1.32 3.72 1.32} {
         cut ndc $x $y
     }
     cut ndc 0.65 $h
@@ -137,21 +154,43 @@ proc draw_cell {} {
     cut nsc 2.08 $h
 
     # vias
-    foreach x {0.45 3.72 4.84} { via $x 0 }
+    set strapped {1.27 4.20 5.79}
+    foreach {line x} $bitline_x {
+        if {$line in $lines} {
+            via $x 0
+        } else {
+            lappend strapped $x
+        }
+    }
     foreach x {1.27 2.08 4.20 5.79} { via $x $h }
     via 2.08 2.26
-    foreach x {1.27 4.20 5.79} {
+    foreach x $strapped {
         rect via2 [expr {$x - 0.1}] [expr {$h - 0.1}] [expr {$x + 0.1}] [expr {$h + 0.1}]
     }
 
-    pin wl  metal1 0 0.75 0.26 1.01
+    # dummy ties: q to a supply track, and the row's wl to vss
+    switch $kind {
+        row {
+            via 2.08 1.32
+            via 1.27 0.88
+        }
+        column { via 1.27 1.32 }
+    }
+
+    if {$kind ne "row"} {
+        pin wl  metal1 0 0.75 0.26 1.01
+    }
     pin rwl metal1 0 0.31 0.26 0.57
-    pin bl  metal2 0.35 0.3 0.55 0.5
-    pin blb metal2 3.62 0.3 3.82 0.5
-    pin rbl metal2 4.74 0.3 4.94 0.5
+    if {$kind eq "cell"} {
+        pin bl  metal2 0.35 0.3 0.55 0.5
+        pin blb metal2 3.62 0.3 3.82 0.5
+    }
+    if {"rbl" in $lines} {
+        pin rbl metal2 4.74 0.3 4.94 0.5
+    }
     pin vdd metal2 1.98 1.0 2.18 1.2
     pin vss metal2 1.17 1.0 1.37 1.2
-    save alyra_cell
+    save $name
 }
 
 # -----------------------------------------------------------------------------
@@ -186,4 +225,57 @@ proc mcol {x y1 y2} {
 
 proc m2col {x y1 y2} {
     rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+}
+
+# One inverter in a row of its own between a vss rail at the bottom and a vdd
+# rail at the top, both across the width w. The output drops to its Metal2
+# track on the pull-up drain; the gate contact sits 0.125 um off the gate,
+# away from the output, to clear it on Metal1. dir 1 puts the output right of
+# the gate. Returns the gate contact, the top of the well and the output's
+# via height.
+proc inverter {yb xg dir wn wp ntap} {
+    global w
+    set xs [expr {$xg - $dir * 0.285}]
+    set xo [expr {$xg + $dir * 0.285}]
+    set xl [expr {min($xs, $xo) - 0.15}]
+    set xr [expr {max($xs, $xo) + 0.15}]
+    set nb [expr {$yb + 0.42}]
+    if {$wn < 0.3} {
+        set nt [expr {$nb + 0.30}]
+        set nc [expr {$nb + 0.15}]
+        foreach x [list $xs $xo] { rect ndiff [expr {$x - 0.15}] $nb [expr {$x + 0.15}] $nt }
+        rect ndiff $xl [expr {$nc - $wn / 2.0}] $xr [expr {$nc + $wn / 2.0}]
+        set gb [expr {$nc - $wn / 2.0 - 0.18}]
+    } else {
+        set nt [expr {$nb + $wn}]
+        set nc [expr {$nb + $wn / 2.0}]
+        rect ndiff $xl $nb $xr $nt
+        set gb [expr {$nb - 0.18}]
+    }
+    set yp [expr {$nt + 0.31}]
+    set pb [expr {$nt + 0.62}]
+    set pt [expr {$pb + $wp}]
+    set pc [expr {$pb + $wp / 2.0}]
+    set rail [expr {$pt + 0.29}]
+    rect pdiff $xl $pb $xr $pt
+    rect nwell [expr {min($xl, $ntap) - 0.31}] [expr {$pb - 0.31}] [expr {max($xr, $ntap + 0.30) + 0.31}] [expr {$rail + 0.45}]
+    rect nsd $ntap [expr {$rail - 0.21}] [expr {$ntap + 0.30}] [expr {$rail + 0.21}]
+    vgate $xg 0.13 $gb [expr {$pt + 0.18}]
+    set xp [expr {$xg - $dir * 0.125}]
+    pcon $xp $yp
+    band [expr {$yb + 0.13}] 0 $w
+    band $rail 0 $w
+    foreach x [list $xs $xo] {
+        cut ndc $x $nc
+        cut pdc $x $pc
+    }
+    rect metal1 [expr {$xs - 0.13}] [expr {$yb + 0.13}] [expr {$xs + 0.13}] [expr {$nc + 0.13}]
+    rect metal1 [expr {$xs - 0.13}] [expr {$pc - 0.13}] [expr {$xs + 0.13}] $rail
+    mcol $xo [expr {$nc - 0.13}] [expr {$pc + 0.13}]
+    rect metal1 [expr {$xo - 0.15}] [expr {$pc - 0.13}] [expr {$xo + 0.15}] [expr {$pc + 0.13}]
+    cut nsc [expr {$ntap + 0.15}] $rail
+    via $xo $pc
+    via 1.27 [expr {$yb + 0.13}]
+    via 2.08 $rail
+    return [list $xp $yp [expr {$rail + 0.45}] $pc]
 }

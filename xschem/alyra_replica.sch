@@ -127,214 +127,12 @@ C {lab_pin.sym} 380 210 0 0 {name=l33 lab=stack5}
 C {lab_pin.sym} 340 240 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 380 270 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 380 240 0 0 {name=l36 lab=vss}
-T {rbl load} 800 -460 0 0 0.3 0.3 {}
-T {16 off read-stack drains, as on a} 800 -420 0 0 0.2 0.2 {}
-T {column rbl} 800 -400 0 0 0.2 0.2 {}
-C {alyra_nmos.sym} 880 -260 0 0 {name=M10
-w=0.3u
-l=0.13u
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-}
-C {lab_pin.sym} 900 -290 0 0 {name=l37 lab=rbl}
-C {lab_pin.sym} 860 -260 0 0 {name=l38 lab=vss}
-C {lab_pin.sym} 900 -230 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 900 -260 0 0 {name=l40 lab=vss}
-C {alyra_nmos.sym} 1040 -260 0 0 {name=M11
-w=0.3u
-l=0.13u
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-}
-C {lab_pin.sym} 1060 -290 0 0 {name=l41 lab=rbl}
-C {lab_pin.sym} 1020 -260 0 0 {name=l42 lab=vss}
-C {lab_pin.sym} 1060 -230 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 1060 -260 0 0 {name=l44 lab=vss}
-C {alyra_nmos.sym} 1200 -260 0 0 {name=M12
-w=0.3u
-l=0.13u
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-}
-C {lab_pin.sym} 1220 -290 0 0 {name=l45 lab=rbl}
-C {lab_pin.sym} 1180 -260 0 0 {name=l46 lab=vss}
-C {lab_pin.sym} 1220 -230 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 1220 -260 0 0 {name=l48 lab=vss}
-C {alyra_nmos.sym} 1360 -260 0 0 {name=M13
-w=0.3u
-l=0.13u
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-}
-C {lab_pin.sym} 1380 -290 0 0 {name=l49 lab=rbl}
-C {lab_pin.sym} 1340 -260 0 0 {name=l50 lab=vss}
-C {lab_pin.sym} 1380 -230 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 1380 -260 0 0 {name=l52 lab=vss}
-C {alyra_nmos.sym} 880 -160 0 0 {name=M14
-w=0.3u
-l=0.13u
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-}
-C {lab_pin.sym} 900 -190 0 0 {name=l53 lab=rbl}
-C {lab_pin.sym} 860 -160 0 0 {name=l54 lab=vss}
-C {lab_pin.sym} 900 -130 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 900 -160 0 0 {name=l56 lab=vss}
-C {alyra_nmos.sym} 1040 -160 0 0 {name=M15
-w=0.3u
-l=0.13u
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-}
-C {lab_pin.sym} 1060 -190 0 0 {name=l57 lab=rbl}
-C {lab_pin.sym} 1020 -160 0 0 {name=l58 lab=vss}
-C {lab_pin.sym} 1060 -130 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 1060 -160 0 0 {name=l60 lab=vss}
-C {alyra_nmos.sym} 1200 -160 0 0 {name=M16
-w=0.3u
-l=0.13u
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-}
-C {lab_pin.sym} 1220 -190 0 0 {name=l61 lab=rbl}
-C {lab_pin.sym} 1180 -160 0 0 {name=l62 lab=vss}
-C {lab_pin.sym} 1220 -130 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 1220 -160 0 0 {name=l64 lab=vss}
-C {alyra_nmos.sym} 1360 -160 0 0 {name=M17
-w=0.3u
-l=0.13u
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-}
-C {lab_pin.sym} 1380 -190 0 0 {name=l65 lab=rbl}
-C {lab_pin.sym} 1340 -160 0 0 {name=l66 lab=vss}
-C {lab_pin.sym} 1380 -130 0 0 {name=l67 lab=vss}
-C {lab_pin.sym} 1380 -160 0 0 {name=l68 lab=vss}
-C {alyra_nmos.sym} 880 -60 0 0 {name=M18
-w=0.3u
-l=0.13u
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-}
-C {lab_pin.sym} 900 -90 0 0 {name=l69 lab=rbl}
-C {lab_pin.sym} 860 -60 0 0 {name=l70 lab=vss}
-C {lab_pin.sym} 900 -30 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 900 -60 0 0 {name=l72 lab=vss}
-C {alyra_nmos.sym} 1040 -60 0 0 {name=M19
-w=0.3u
-l=0.13u
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-}
-C {lab_pin.sym} 1060 -90 0 0 {name=l73 lab=rbl}
-C {lab_pin.sym} 1020 -60 0 0 {name=l74 lab=vss}
-C {lab_pin.sym} 1060 -30 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 1060 -60 0 0 {name=l76 lab=vss}
-C {alyra_nmos.sym} 1200 -60 0 0 {name=M20
-w=0.3u
-l=0.13u
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-}
-C {lab_pin.sym} 1220 -90 0 0 {name=l77 lab=rbl}
-C {lab_pin.sym} 1180 -60 0 0 {name=l78 lab=vss}
-C {lab_pin.sym} 1220 -30 0 0 {name=l79 lab=vss}
-C {lab_pin.sym} 1220 -60 0 0 {name=l80 lab=vss}
-C {alyra_nmos.sym} 1360 -60 0 0 {name=M21
-w=0.3u
-l=0.13u
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-}
-C {lab_pin.sym} 1380 -90 0 0 {name=l81 lab=rbl}
-C {lab_pin.sym} 1340 -60 0 0 {name=l82 lab=vss}
-C {lab_pin.sym} 1380 -30 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 1380 -60 0 0 {name=l84 lab=vss}
-C {alyra_nmos.sym} 880 40 0 0 {name=M22
-w=0.3u
-l=0.13u
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-}
-C {lab_pin.sym} 900 10 0 0 {name=l85 lab=rbl}
-C {lab_pin.sym} 860 40 0 0 {name=l86 lab=vss}
-C {lab_pin.sym} 900 70 0 0 {name=l87 lab=vss}
-C {lab_pin.sym} 900 40 0 0 {name=l88 lab=vss}
-C {alyra_nmos.sym} 1040 40 0 0 {name=M23
-w=0.3u
-l=0.13u
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-}
-C {lab_pin.sym} 1060 10 0 0 {name=l89 lab=rbl}
-C {lab_pin.sym} 1020 40 0 0 {name=l90 lab=vss}
-C {lab_pin.sym} 1060 70 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 1060 40 0 0 {name=l92 lab=vss}
-C {alyra_nmos.sym} 1200 40 0 0 {name=M24
-w=0.3u
-l=0.13u
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-}
-C {lab_pin.sym} 1220 10 0 0 {name=l93 lab=rbl}
-C {lab_pin.sym} 1180 40 0 0 {name=l94 lab=vss}
-C {lab_pin.sym} 1220 70 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 1220 40 0 0 {name=l96 lab=vss}
-C {alyra_nmos.sym} 1360 40 0 0 {name=M25
-w=0.3u
-l=0.13u
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-}
-C {lab_pin.sym} 1380 10 0 0 {name=l97 lab=rbl}
-C {lab_pin.sym} 1340 40 0 0 {name=l98 lab=vss}
-C {lab_pin.sym} 1380 70 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 1380 40 0 0 {name=l100 lab=vss}
-T {rbl wire} 1640 -460 0 0 0.3 0.3 {}
-T {value replaced by the build} 1640 -420 0 0 0.2 0.2 {}
-T {from the column extraction} 1640 -390 0 0 0.2 0.2 {}
-C {capa.sym} 1680 -230 0 0 {name=C1
-value=8.5f
-}
-C {lab_pin.sym} 1680 -260 0 0 {name=l101 lab=rbl}
-C {lab_pin.sym} 1680 -200 0 0 {name=l102 lab=vss}
 C {ipin.sym} -520 -260 0 0 {name=p1 lab=rwl_replica}
 C {ipin.sym} -520 -230 0 0 {name=p2 lab=pre_d_b}
-C {opin.sym} -520 -200 0 0 {name=p3 lab=done}
-C {iopin.sym} -520 -170 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -520 -140 0 0 {name=p5 lab=vss}
+C {iopin.sym} -520 -200 0 0 {name=p3 lab=rbl}
+C {opin.sym} -520 -170 0 0 {name=p4 lab=done}
+C {iopin.sym} -520 -140 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -520 -110 0 0 {name=p6 lab=vss}
 T {done buffer} -240 200 0 0 0.3 0.3 {}
 T {two stages unload the sense inverter} -240 240 0 0 0.2 0.2 {}
 T {and sharpen the slow done edge} -240 260 0 0 0.2 0.2 {}
