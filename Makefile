@@ -70,8 +70,10 @@ test: requirements netlists rules
 
 .PHONY: rules
 
-rules: $(BUILD)/layout/alyra_column.gds
-	$(PYTHON) -m alyra.rules $< alyra_column
+rules: $(BUILD)/layout/alyra_column.gds $(BUILD)/layout/alyra_replica_row.gds $(BUILD)/layout/alyra_replica_column.gds
+	$(PYTHON) -m alyra.rules $(BUILD)/layout/alyra_column.gds alyra_column
+	$(PYTHON) -m alyra.rules $(BUILD)/layout/alyra_replica_row.gds alyra_replica_row
+	$(PYTHON) -m alyra.rules $(BUILD)/layout/alyra_replica_column.gds alyra_replica_column
 
 # -----------------------------------------------------------------------------
 # Drawn bit cell and column
@@ -99,10 +101,8 @@ $(LAYOUT): layout/alyra_column.tcl layout/alyra_draw.tcl
 $(BUILD)/layout/alyra_cell.gds $(BUILD)/layout/alyra_cell.mag $(BUILD)/layout/alyra_column.mag: $(LAYOUT)
 
 # -----------------------------------------------------------------------------
-# Replica load from the column extraction
+# Column extraction
 # -----------------------------------------------------------------------------
-# The replica's rbl load is the extracted column's rbl wiring, so a change in
-# the drawing reaches the replica at the next build.
 
 COLUMN_LEAVES := $(patsubst %,$(BUILD)/xschem/%.spice,alyra_cell alyra_precharge alyra_write_driver alyra_sense_proc alyra_sense_dp)
 EXTRACTED     := $(BUILD)/extracted/alyra_column.spice
@@ -110,12 +110,24 @@ EXTRACTED     := $(BUILD)/extracted/alyra_column.spice
 $(EXTRACTED): $(LAYOUT) spice/alyra_column.spice $(COLUMN_LEAVES)
 	signoff extract signoff/alyra_column.toml alyra_column
 
-$(BUILD)/xschem/alyra_replica.spice: xschem/alyra_replica.sch xschem/alyra_nmos.sym xschem/alyra_pmos.sym xschem/xschemrc $(EXTRACTED)
-	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
-	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(abspath $(@D)) $< >/dev/null
-	@grep -q '^\*\*\.subckt alyra_replica' $@ || { echo "$@: no subcircuit written"; rm -f $@; exit 1; }
-	@! grep -q 'IS MISSING' $@ || { echo "$@: missing symbols"; rm -f $@; exit 1; }
-	$(PYTHON) -m alyra.replica_load $(EXTRACTED) $@ || { rm -f $@; exit 1; }
+# -----------------------------------------------------------------------------
+# Drawn replica row and replica column
+# -----------------------------------------------------------------------------
+
+REPLICA_CELLS  := alyra_dummy_row alyra_dummy_column alyra_replica_row alyra_replica_column
+REPLICA_LAYOUT := $(BUILD)/layout/alyra_replica_column.gds
+
+layout: $(REPLICA_LAYOUT)
+
+$(REPLICA_LAYOUT): layout/alyra_replica.tcl layout/alyra_draw.tcl
+	@mkdir -p $(@D) $${HOME:-/tmp}
+	rm -f $(REPLICA_CELLS:%=$(@D)/%.*)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic_replica.log 2>&1
+	@for cell in $(REPLICA_CELLS); do \
+	    [ -s $(@D)/$$cell.gds ] && [ -s $(@D)/$$cell.mag ] || { echo "$(@D)/$$cell: not written, see $(@D)/magic_replica.log"; exit 1; }; \
+	done
+
+$(filter-out $(REPLICA_LAYOUT),$(REPLICA_CELLS:%=$(BUILD)/layout/%.gds)): $(REPLICA_LAYOUT)
 
 # -----------------------------------------------------------------------------
 # Block benches at the corner crossings, outside CI
@@ -153,7 +165,7 @@ COLUMN_LOADS := $(BUILD)/loads/column_loads.spice
 
 netlists: $(COLUMN_LOADS)
 
-$(COLUMN_LOADS): $(EXTRACTED) alyra/column_loads.py alyra/replica_load.py
+$(COLUMN_LOADS): $(EXTRACTED) alyra/column_loads.py alyra/capacitance.py
 	$(PYTHON) -m alyra.column_loads $(EXTRACTED) $@ || { rm -f $@; exit 1; }
 
 # -----------------------------------------------------------------------------

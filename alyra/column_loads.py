@@ -25,7 +25,7 @@ import collections
 import sys
 from pathlib import Path
 
-from .replica_load import LoadError, value
+from .capacitance import LoadError, value
 
 SHARED = tuple([f"wl{row}" for row in range(16)] + [f"rwl{row}" for row in range(16)]
                + ["pre_p_b", "pre_d_b", "write", "read", "capture"])

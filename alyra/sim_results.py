@@ -9,8 +9,6 @@ from pathlib import Path
 
 import numpy as np
 
-from .replica_load import LoadError, value as capacitance
-
 
 class ResultError(ValueError):
     """A signoff sim result that is missing or can't be read."""
@@ -173,26 +171,3 @@ def netlists(cells_text, deck_text=""):
     if not found:
         raise ResultError("no subcircuit in the run")
     return found
-
-
-def subcircuit_capacitor(cells_text, cell, name):
-    """The value in farads of capacitor NAME inside subcircuit CELL."""
-    inside, values = False, []
-    for line in cells_text.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if SUBCKT.match(line):
-            inside = fields[1] == cell
-        elif fields[0].lower() == ".ends":
-            inside = False
-        elif inside and fields[0] == name:
-            if len(fields) < 4:
-                raise ResultError(f"{cell}.{name}: line not read: {line!r}")
-            values.append(fields[3])
-    if len(values) != 1:
-        raise ResultError(f"{cell}.{name}: expected one capacitor, found {len(values)}")
-    try:
-        return capacitance(values[0])
-    except LoadError as error:
-        raise ResultError(f"{cell}.{name}: {error}") from None

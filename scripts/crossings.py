@@ -10,7 +10,6 @@ figure, or a crossing disagrees with the locked run of the same point.
 """
 
 import argparse
-import functools
 import itertools
 import math
 import os
@@ -26,10 +25,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from alyra import replica_load                      # noqa: E402
 from alyra.sim_results import (                     # noqa: E402
     ResultError, margins, netlists, parse_where, printed_rows, printed_worst,
-    read_values, share, subcircuit_capacitor, worst,
+    read_values, share, worst,
 )
 
 CONFIG = "benches/crossings.toml"
@@ -38,7 +36,6 @@ OUTPUT = "build/crossings"
 REPORT = "doc/crossings.md"
 PARTIAL_REPORT = "build/crossings/crossings.md"
 EXTRACTED = "build/extracted/alyra_column.spice"
-REPLICA = ("alyra_replica", "C1")
 
 SUPPLY = (1.08, 1.32)
 TEMPERATURE = (-40, 105)
@@ -111,7 +108,6 @@ class Run:
     crossing: dict = None
     rows: dict = field(default_factory=dict)
     cells: dict = field(default_factory=dict)
-    replica_load: float = None
     output: str = ""
     returncode: int = 0
     error: str = ""
@@ -346,22 +342,9 @@ def read_netlists(run, config):
         if run.cells and found != run.cells:
             raise ResultError(f"{folder.name} used other netlists than {folders[0].name}")
         run.cells = found
-        if REPLICA[0] in found:
-            run.replica_load = subcircuit_capacitor(cells_text, *REPLICA)
     flat = [cell for cell in sorted(config["drawn"]) if cell in run.cells and run.cells[cell] != "extracted"]
     if flat:
         raise ResultError(f"{', '.join(flat)} simulated without its extraction")
-    if run.replica_load is not None and not math.isclose(run.replica_load, extracted_load(), rel_tol=0, abs_tol=0.6e-18):
-        raise ResultError(f"replica rbl load {run.replica_load * 1e15:.3f} fF, the extraction gives "
-                          f"{extracted_load() * 1e15:.3f} fF: run make netlists")
-
-
-@functools.cache
-def extracted_load():
-    try:
-        return replica_load.wiring((ROOT / EXTRACTED).read_text())
-    except (OSError, replica_load.LoadError) as error:
-        raise ResultError(f"{EXTRACTED}: {error}") from None
 
 
 # -----------------------------------------------------------------------------
@@ -414,7 +397,7 @@ def statistic_words(row):
     return f", {row.statistic} of {row.samples} samples"
 
 
-def netlist_words(cells, load):
+def netlist_words(cells):
     kinds = {}
     for cell, kind in sorted(cells.items()):
         if cell.startswith("alyra_"):
@@ -423,8 +406,6 @@ def netlist_words(cells, load):
     for kind, text in (("extracted", "extracted"), ("schematic", "schematic"), ("deck", "SPICE")):
         if kind in kinds:
             words.append(f"{', '.join(kinds[kind])} {text}")
-    if load is not None:
-        words.append(f"replica rbl load {load * 1e15:.3f} fF")
     if any(kind == "kit" for kind in cells.values()):
         words.append("kit cells")
     return ", ".join(words)
@@ -513,7 +494,7 @@ def report(runs, crossings, matches, agreed, facts):
     for block, bench in benches:
         seen = [by_key[(bench, crossing["name"])] for crossing in crossings if (bench, crossing["name"]) in by_key]
         cells = next((run for run in seen if run.cells), None)
-        lines.append(f"| {bench} | {netlist_words(cells.cells, cells.replica_load) if cells else 'not read'} |")
+        lines.append(f"| {bench} | {netlist_words(cells.cells) if cells else 'not read'} |")
 
     lines += [
         "",

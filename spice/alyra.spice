@@ -4,6 +4,8 @@
 
 .include alyra_row_decoder.spice
 .include alyra_column.spice
+.include alyra_replica_row.spice
+.include alyra_replica_column.spice
 .include alyra_control_proc.spice
 .include alyra_control_dp.spice
 
@@ -26,12 +28,15 @@ xdecoder_proc paddr0 paddr1 paddr2 paddr3 penable
 
 * datapath port
 xcontrol_dp dp_clk dp_addr0 dp_addr1 dp_addr2 dp_addr3 done
-+ daddr0 daddr1 daddr2 daddr3 denable pre_d_b capture rwl_replica
++ daddr0 daddr1 daddr2 daddr3 denable pre_d_b capture
 + vdd vss alyra_control_dp
 xdecoder_dp daddr0 daddr1 daddr2 daddr3 denable
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + vdd vss alyra_row_decoder
-xreplica rwl_replica pre_d_b done vdd vss alyra_replica
+xreplica_row denable rwl_replica vdd vss alyra_replica_row
+xreplica_column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwl_replica pre_d_b done vdd vss alyra_replica_column
 
 * estimated wire loads
 * They were sized for the run of each line across the twelve columns, about 60 um

@@ -3,7 +3,7 @@
 * =============================================================================
 
 .subckt alyra_control_dp dp_clk dp_addr0 dp_addr1 dp_addr2 dp_addr3 done
-+ addr0 addr1 addr2 addr3 enable pre_d_b capture rwl_replica
++ addr0 addr1 addr2 addr3 enable pre_d_b capture
 + vdd vss
 
 * clock and ties
@@ -30,26 +30,10 @@ creplica_pd  replica_pd  vss  10f
 xbdone       done_latch  done                           vdd vss sg13g2_buf_1
 xlast        last        replica_pd  done_latch         vdd vss sg13g2_dlhq_1
 
-* window and replica word line
+* window
+* enable also drives the replica row's word-line driver in the array core.
 xwindow      window      replica_pd  last               vdd vss sg13g2_xor2_1
 xbenable     enable      window                         vdd vss sg13g2_buf_4
-xdriver      high  high  enable  rwl_replica            vdd vss alyra_wordline_driver
-
-* far end of a real rwl
-* Twelve wire segments and eleven read-stack gates, the replica's own stack being
-* the twelfth.
-crwl_replica rwl_replica vss 7.8f
-xstack0      vss rwl_replica vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xstack1      vss rwl_replica vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xstack2      vss rwl_replica vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xstack3      vss rwl_replica vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xstack4      vss rwl_replica vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xstack5      vss rwl_replica vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xstack6      vss rwl_replica vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xstack7      vss rwl_replica vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xstack8      vss rwl_replica vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xstack9      vss rwl_replica vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xstack10     vss rwl_replica vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * window taps
 xdelay0      window_late window                         vdd vss sg13g2_dlygate4sd3_1

@@ -5,7 +5,7 @@
 import pytest
 
 from alyra import column_loads
-from alyra.replica_load import LoadError
+from alyra.capacitance import LoadError
 
 CASE = "tests/cases/column_lines.spice"
 LINES = ("wl0", "rwl0", "pre_p_b", "write")

@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-BLOCKS = ("xcontrol_proc", "xdecoder_proc", "xcontrol_dp", "xdecoder_dp", "xreplica")
+BLOCKS = ("xcontrol_proc", "xdecoder_proc", "xcontrol_dp", "xdecoder_dp", "xreplica_row", "xreplica_column")
 
 
 def instances(path):

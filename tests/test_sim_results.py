@@ -31,9 +31,8 @@ C0 rbl vss 1.5f
 .subckt sg13g2_buf_1 X A VDD VSS
 .ends
 * alyra_replica
-.subckt alyra_replica rwl_replica pre_d_b done vdd vss
-* C1 written by alyra/replica_load.py from the column extraction
-C1 rbl vss 12.127f m=1
+.subckt alyra_replica rwl_replica pre_d_b rbl done vdd vss
+XM4 rbl rwl_replica stack1 vss sg13_lv_nmos w=0.3u l=0.13u
 .ends
 """
 
@@ -179,10 +178,6 @@ def test_netlists_known_answer():
     assert found == {"alyra_column": "extracted", "sg13g2_buf_1": "kit", "alyra_replica": "schematic", "alyra_row_decoder": "deck"}
 
 
-def test_replica_load_known_answer():
-    assert results.subcircuit_capacitor(CELLS, "alyra_replica", "C1") == pytest.approx(12.127e-15, rel=1e-9)
-
-
 @pytest.mark.parametrize("text", [
     CELLS.replace("* alyra_column, extracted by Magic\n", ""),
     CELLS.replace("extracted by Magic", "drawn by hand"),
@@ -198,19 +193,3 @@ def test_garbled_cells_fail(text):
 def test_cell_defined_twice_fails():
     with pytest.raises(ResultError):
         results.netlists(CELLS, ".subckt alyra_column rbl vdd vss\n.ends\n")
-
-
-@pytest.mark.parametrize("text", [
-    CELLS.replace("C1 rbl vss 12.127f m=1\n", ""),
-    CELLS.replace("C1 rbl vss 12.127f m=1\n", "C1 rbl vss 12.127f\nC1 rbl vss 1f\n"),
-    CELLS.replace("12.127f", "12.1.27f"),
-    CELLS.replace("C1 rbl vss 12.127f m=1", "C1 rbl vss"),
-])
-def test_garbled_replica_load_fails(text):
-    with pytest.raises(ResultError):
-        results.subcircuit_capacitor(text, "alyra_replica", "C1")
-
-
-def test_capacitor_of_another_cell_is_not_taken():
-    text = CELLS.replace("C0 rbl vss 1.5f", "C1 rbl vss 1.5f")
-    assert results.subcircuit_capacitor(text, "alyra_replica", "C1") == pytest.approx(12.127e-15, rel=1e-9)

@@ -32,10 +32,13 @@ xbaddr3  dp_addr3 addr3_src vbench 0 sg13g2_buf_1
 
 * control, decoder and replica column
 vdd vdd 0 pwl(0 0 0.1n {vdd})
-xdut dp_clk dp_addr0 dp_addr1 dp_addr2 dp_addr3 done addr0 addr1 addr2 addr3 enable pre_d_b capture rwl_replica
+xdut dp_clk dp_addr0 dp_addr1 dp_addr2 dp_addr3 done addr0 addr1 addr2 addr3 enable pre_d_b capture
 + vdd 0 alyra_control_dp
 xdecoder addr0 addr1 addr2 addr3 enable rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd 0 alyra_row_decoder
-xreplica rwl_replica pre_d_b done vdd 0 alyra_replica
+xreplica_row enable rwl_replica vdd 0 alyra_replica_row
+xreplica_column 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwl_replica pre_d_b done vdd 0 alyra_replica_column
 
 * 12 columns of load: 12 read stacks and the wire on an rwl, 12 latches on capture,
 * 12 rbl precharge gates and the wire on pre_d_b
@@ -73,22 +76,31 @@ shold_c  done_c vdd start 0 hold_high
 * power-up copies, clocked from 12 ns, enable loaded like the decoder
 * last read differs while done is high: a clock edge at 0.2 ns
 xup_a dp_clk_a dp_addr0 dp_addr1 dp_addr2 dp_addr3 done_a a0_a a1_a a2_a a3_a
-+ enable_a pre_d_b_a capture_a rwl_replica_a vdd 0 alyra_control_dp
-xreplica_a rwl_replica_a pre_d_b_a done_a vdd 0 alyra_replica
++ enable_a pre_d_b_a capture_a vdd 0 alyra_control_dp
+xreplica_row_a enable_a rwl_replica_a vdd 0 alyra_replica_row
+xreplica_column_a 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ rwl_replica_a pre_d_b_a done_a vdd 0 alyra_replica_column
 cenable_a  enable_a  0 30f
 ccapture_a capture_a 0 26f
 cpre_a     pre_d_b_a 0 12f
 * last read agrees
 xup_b dp_clk_up dp_addr0 dp_addr1 dp_addr2 dp_addr3 done_b a0_b a1_b a2_b a3_b
-+ enable_b pre_d_b_b capture_b rwl_replica_b vdd 0 alyra_control_dp
-xreplica_b rwl_replica_b pre_d_b_b done_b vdd 0 alyra_replica
++ enable_b pre_d_b_b capture_b vdd 0 alyra_control_dp
+xreplica_row_b enable_b rwl_replica_b vdd 0 alyra_replica_row
+xreplica_column_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ rwl_replica_b pre_d_b_b done_b vdd 0 alyra_replica_column
 cenable_b  enable_b  0 30f
 ccapture_b capture_b 0 26f
 cpre_b     pre_d_b_b 0 12f
 * last read differs with the replica rbl precharged: a clock edge at 1 ns
 xup_c dp_clk_c dp_addr0 dp_addr1 dp_addr2 dp_addr3 done_c a0_c a1_c a2_c a3_c
-+ enable_c pre_d_b_c capture_c rwl_replica_c vdd 0 alyra_control_dp
-xreplica_c rwl_replica_c pre_d_b_c done_c vdd 0 alyra_replica
++ enable_c pre_d_b_c capture_c vdd 0 alyra_control_dp
+xreplica_row_c enable_c rwl_replica_c vdd 0 alyra_replica_row
+xreplica_column_c 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ rwl_replica_c pre_d_b_c done_c vdd 0 alyra_replica_column
 cenable_c  enable_c  0 30f
 ccapture_c capture_c 0 26f
 cpre_c     pre_d_b_c 0 12f

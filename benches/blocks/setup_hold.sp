@@ -32,9 +32,12 @@ xproc proc_clk inputs inputs inputs inputs inputs inputs
 + addr0 addr1 addr2 addr3 enable pre_p_b write read
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11
 + vdd 0 alyra_control_proc
-xdp dp_clk inputs inputs inputs inputs done daddr0 daddr1 daddr2 daddr3 denable pre_d_b capture rwl_replica
+xdp dp_clk inputs inputs inputs inputs done daddr0 daddr1 daddr2 daddr3 denable pre_d_b capture
 + vdd 0 alyra_control_dp
-xreplica rwl_replica pre_d_b done vdd 0 alyra_replica
+xreplica_row denable rwl_replica vdd 0 alyra_replica_row
+xreplica_column 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ rwl_replica pre_d_b done vdd 0 alyra_replica_column
 caddr0   addr0   0 5f
 caddr1   addr1   0 5f
 caddr2   addr2   0 5f

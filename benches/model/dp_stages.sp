@@ -25,12 +25,15 @@ vcolumn  vdd vdd_column  0
 * The stages are read where the blocks meet: dp_clk to the replica register,
 * on to rwl_replica, to done, and to each dp_dout pin.
 xcontrol dp_clk dp_addr0 dp_addr1 dp_addr2 dp_addr3 done
-+ addr0 addr1 addr2 addr3 enable pre_d_b capture rwl_replica
++ addr0 addr1 addr2 addr3 enable pre_d_b capture
 + vdd_control 0 alyra_control_dp
 xdecoder addr0 addr1 addr2 addr3 enable
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + vdd_decoder 0 alyra_row_decoder
-xreplica rwl_replica pre_d_b done vdd_replica 0 alyra_replica
+xreplica_row enable rwl_replica vdd_replica 0 alyra_replica_row
+xreplica_column 0 0 0 0 0 wl5 wl6 0 0 0 0 0 0 0 0 0
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwl_replica pre_d_b done vdd_replica 0 alyra_replica_column
 
 * estimated wire loads, as in the macro
 cwire_capture capture 0 10.8f
