@@ -94,9 +94,11 @@ via 2.49 $yp
 m2col 2.49 [expr {$ysensed_b - 0.15}] [expr {$yp + 0.15}]
 
 # done buffer, second stage: sensed to done
+# The output is on the left, so that done climbs to its pin 2.2 um from rbl:
+# on a track beside rbl it coupled 0.59 fF into rbl.
 set yrow [expr {$ynext - 0.09}]
-lassign [inverter $yrow 3.90 1 0.60 1.20 2.40] xp yp ynext ydone
-band $yp 3.135 [expr {$xp + 0.15}]
+lassign [inverter $yrow 2.90 -1 0.60 1.20 1.40] xp yp ynext ydone
+band $yp [expr {$xp - 0.15}] 3.435
 via 3.285 $yp
 m2col 3.285 [expr {$ysensed - 0.15}] [expr {$yp + 0.15}]
 
@@ -140,8 +142,8 @@ set yend [expr {$yr + 0.40}]
 m2col 1.27 $top $yend
 m2col 2.08 $top $yend
 m2col 4.84 $top [expr {$yr + 0.15}]
-m2col 4.185 [expr {$ydone - 0.15}] $yend
-pin done metal2 4.085 [expr {$yend - 0.3}] 4.285 $yend
+m2col 2.615 [expr {$ydone - 0.15}] $yend
+pin done metal2 2.515 [expr {$yend - 0.3}] 2.715 $yend
 pin vdd  metal2 1.98 [expr {$yend - 0.3}] 2.18 $yend
 pin vss  metal2 1.17 [expr {$yend - 0.3}] 1.37 $yend
 

@@ -485,7 +485,8 @@ def report(runs, crossings, matches, agreed, facts):
         f"| column extraction | {EXTRACTED} |",
         "",
         "The netlists of each bench are listed below. Leaves are the xschem netlists in build/xschem, and "
-        "every bench that instantiates alyra_column or alyra_cell gets its extraction through signoff. "
+        "every bench that instantiates a drawn cell (alyra_cell, alyra_column, alyra_replica_row or "
+        "alyra_replica_column) gets its extraction through signoff. "
         "The script fails a run in which a drawn cell is simulated from its schematic.",
         "",
         "| Bench | Netlists |",
