@@ -1,11 +1,11 @@
 # =============================================================================
 # alyra_replica.tcl    replica row and replica column of the array core
 # =============================================================================
-# Run from the project root; the cells are written to build/layout. Both
-# leaves are drawn in the column's frame: the replica column stands left of
-# column 0, and the replica row is placed with its origin at (6.00, 64.10) in
-# the replica column's frame, so that its rwl band meets the weak stack's
-# gate band at the column's top right corner.
+# Run from the project root; the cells are written to build/layout. The
+# replica column is drawn in the bit column's frame and stands left of column
+# 0. The replica row has its origin at its first cell's lower left corner and
+# is placed at (6.00, 64.10) in the replica column's frame, so that its rwl
+# band meets the weak stack's gate band at the column's top right corner.
 
 set here [file dirname [file normalize [info script]]]
 set out [file normalize build/layout]
