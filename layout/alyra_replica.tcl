@@ -105,40 +105,45 @@ m2col 3.285 [expr {$ysensed - 0.15}] [expr {$yp + 0.15}]
 # -----------------------------------------------------------------------------
 # Replica column: weak read stack
 # -----------------------------------------------------------------------------
-# Six devices in series up one diffusion under the rbl track: vss at the
-# bottom, five gates on vdd joined by a poly bar on the left, and the
-# rwl_replica gate below the rbl contact. Its gate band sits at the height of
-# the replica row's rwl band.
+# Six devices in series up one diffusion under the rbl track: the rbl contact
+# at the bottom, the rwl_replica gate, five gates on vdd joined by a poly bar
+# on the left, and vss at the top. rwl_replica runs across the whole width
+# beside a vss band, at the heights of a cell's rwl and wl, so that the
+# replica column adds to rwl_replica what a dummy cell adds to a real rwl. Both
+# bands meet the replica row's rwl and wl bands on the right edge.
 
 set yreplica [expr {$row_origin + 0.44}]
-set ys [expr {$yreplica - 1.805}]
-set yr [expr {$yreplica + 0.255}]
-rect ndiff 4.69 [expr {$ys - 0.15}] 4.99 [expr {$yr + 0.15}]
+set yquiet [expr {$yreplica + 0.44}]
+set yr [expr {$yreplica - 0.50}]
+set ys [expr {$yreplica + 1.805}]
+rect ndiff 4.69 [expr {$yr - 0.15}] 4.99 [expr {$ys + 0.15}]
 rect psd 3.00 [expr {$ys - 0.27}] 3.40 [expr {$ys + 0.27}]
-for {set gate 0} {$gate < 5} {incr gate} {
-    hgate [expr {$ys + 0.255 + 0.31 * $gate}] 0.13 4.30 5.17
-}
-rect poly 4.20 [expr {$ys + 0.19}] 4.50 [expr {$ys + 1.56}]
-cut pc 4.35 [expr {$ys + 0.875}]
 hgate $yreplica 0.13 4.51 5.65
 pcon 5.50 $yreplica
-band $ys 0 $w
-rect metal1 1.93 [expr {$ys + 0.745}] 4.48 [expr {$ys + 1.005}]
-band $yreplica 5.35 $w
+for {set gate 1} {$gate <= 5} {incr gate} {
+    hgate [expr {$yreplica + 0.31 * $gate}] 0.13 4.30 5.17
+}
+rect poly 4.20 [expr {$yreplica + 0.245}] 4.50 [expr {$yreplica + 1.615}]
+cut pc 4.35 [expr {$yreplica + 0.93}]
 rect metal1 4.66 [expr {$yr - 0.13}] 5.02 [expr {$yr + 0.13}]
+band $yreplica 0 $w
+band $yquiet 0 $w
+rect metal1 1.93 [expr {$yreplica + 0.80}] 4.48 [expr {$yreplica + 1.06}]
+band $ys 0 $w
+cut ndc 4.84 $yr
 cut ndc 4.84 $ys
 cut psc 3.20 $ys
-cut ndc 4.84 $yr
-via 1.27 $ys
-via 2.08 [expr {$ys + 0.875}]
 via 4.84 $yr
+via 1.27 $yquiet
+via 2.08 [expr {$yreplica + 0.93}]
+via 1.27 $ys
 pin rwl_replica metal1 5.74 [expr {$yreplica - 0.13}] $w [expr {$yreplica + 0.13}]
 
 # -----------------------------------------------------------------------------
 # Replica column: vertical Metal2 above the array
 # -----------------------------------------------------------------------------
 
-set yend [expr {$yr + 0.40}]
+set yend [expr {$ys + 0.40}]
 m2col 1.27 $top $yend
 m2col 2.08 $top $yend
 m2col 4.84 $top [expr {$yr + 0.15}]
