@@ -5,7 +5,8 @@
 # replica column is drawn in the bit column's frame and stands left of column
 # 0. The replica row has its origin at its first cell's lower left corner and
 # is placed at (6.00, 64.10) in the replica column's frame, so that its rwl
-# band meets the weak stack's gate band at the column's top right corner.
+# and wl bands meet the replica column's rwl_replica and vss bands on the
+# column's right edge, beside the weak stack.
 
 set here [file dirname [file normalize [info script]]]
 set out [file normalize build/layout]
