@@ -6,7 +6,8 @@ import re
 
 import pytest
 
-BLOCKS = ("xcontrol_proc", "xdecoder_proc", "xcontrol_dp", "xdecoder_dp", "xreplica", "xwires_proc", "xwires_dp")
+BLOCKS = ("xcontrol_proc", "xdecoder_proc", "xcontrol_dp", "xdecoder_dp", "xreplica_row", "xreplica_column",
+          "xwires_proc", "xwires_dp")
 
 
 def instances(path):
