@@ -38,7 +38,6 @@ GROUPS = {
         ("done_latch",     r"x(bdone|last)"),
         ("window_gate",    r"xwindow"),
         ("enable_line",    r"xbenable"),
-        ("rwl_replica",    r"xdriver"),
         ("delay_cells",    r"xdelay\d"),
         ("capture_line",   r"x(capture|bcapture)"),
         ("pre_d_b_line",   r"x(pending|precharge|bprecharge)"),

@@ -94,3 +94,20 @@ The wire loads took the power row from 0.373 to 0.386 mW at tt, and the input bu
 3. Delay chains and line drivers. The window chains were not cut, because the window rows set their length and sg13g2_dlygate4sd3_1 already gives the kit's longest delay for its energy (158 fJ a cycle for the processor chain, 96 fJ for the datapath's two cells). With buf_2 in place of buf_4 on the processor's enable, write, read and precharge lines the power was 0.379 mW, but precharge came back 11 ps before the word lines fell at ss (precharge_after_wordline, order bench). With enable back on its buf_4 every order and window row is met at tt, ss and ff and the power is 0.382 mW, which is kept.
 
 The stretch is missed by about 22 uW after these three attempts and stays in signoff/pending with its best figure. The largest items left are the data registers (740 fJ a cycle), the columns (1.07 pJ for both ports) and the processor clock net (202 fJ), whose buffer is not cut because hold rests on it.
+
+## 12. Drawn driver stacks and replica
+
+1. The gate contacts' 0.30 um poly lands sat 0.04 um from the fingers they feed, which the kit deck flagged 56 times in each stack as a poly notch (Gat.b). Each land and its bar to the finger are now one 0.30 um block.
+2. The pinned Metal2 tracks of the stacks stopped at the bottom rail's via, with no Metal2 end past it (M2.c1). They now run 0.15 um past the edge, where the pins are labelled.
+3. The predecoders take ten rows, 31.4 um, so each stack reaches about 19 um past the column's ends, and the drawn enable line carries 39.4 fF against the 8.5 fF of the schematic estimate. The predecoded lines carry 12.8 to 27.2 fF each against 8.5 fF. Folding the predecoders into about four rows needs other routing, because two gates side by side collide on Metal1 and Metal2.
+4. The replica column failed LVS (95 nets against 109), because mirrored dummies share their open access drains on the bitline edge. The column dummy has bl_drain and blb_drain ports, joined in pairs. The dummy alone cannot pass LVS, since a label on diffusion becomes a net of its own, so it is judged inside the replica column only.
+5. The replica bench stalled at ss and -40 C and was stopped after 7 minutes: the dummies' open drains float, and PSP adds no gmin. A 1 Tohm shunt on every node (`.option rshunt=1e12`) brought the run to 41 s.
+6. The access bench stopped with 'device already exists', because the dummies' xschem netlists hold top-level devices and signoff drops only the includes of the cells it lists. The dummies and alyra_replica are listed in signoff/alyra.toml.
+7. done's track beside the replica rbl coupled 0.585 fF into it. The done buffer's output now climbs 2.2 um away from rbl, which leaves 0.11 fF.
+8. rwl_replica first carried 3.8 fF less wiring than a real rwl, because it picked up only 0.22 fF in the replica column where a real rwl picks up 1.97 fF. The band now crosses the whole replica column beside a vss band and picks up 1.90 fF. It is still about 2 fF (8%) lighter than a real rwl, mostly because the dummies lack the bitline contacts and lands beside the band, so it arrives 10 to 22 ps ahead of a real rwl at its far column (replica bench).
+9. replica_margin fell from 2.05 to 1.86 at ss and -40 C once the real rwl was driven by a real driver over twelve extracted columns instead of an unloaded kit buffer: the real read went from 0.448 to 0.556 ns. The drawn replica's sense and done nets carry their real wiring, so the datapath access at ss rose from 3.62 to 3.90 ns, within the 5 ns limit.
+
+## 13. Planted faults after the drawing
+
+1. The replica's weak stack became drawn, so a slip in its schematic no longer reached any simulation. The circuit fault that moves a model figure is now a slip in the datapath control (the precharge turned off from the first window tap instead of the pending read), caught by dp_precharge_off_first on the control_dp bench. Taking precharge off from the window itself was tried first and left the row met at 0.014 ns at tt, because the enable path is as slow as the or2 and buf_2; it was not kept as the fault.
+2. A kit tristate buffer in place of the ideal switches that set the stage decks' column latches before the timed edges added about 2 fF to those nodes and slowed the measured output stages by 28 to 195 ps at tt. The stage decks keep their switches, with the reason beside them; the control_dp bench holds done through sg13g2_ebufn_2 drivers.
