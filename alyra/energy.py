@@ -188,7 +188,7 @@ PORTS = {
     "proc": {"subckt": "alyra_control_proc", "mix": processor_mix,
              "blocks": {"decoder": ("vdecoder", 1), "columns": ("vcolumn", 6)}},
     "dp":   {"subckt": "alyra_control_dp", "mix": datapath_mix,
-             "blocks": {"decoder": ("vdecoder", 1), "replica": ("vreplica", 1), "columns": ("vcolumn", 6)}},
+             "blocks": {"decoder": ("vdecoder", 1), "replica_leaves": ("vreplica", 1), "columns": ("vcolumn", 6)}},
 }
 
 
@@ -217,5 +217,7 @@ def port_figures(port, run, edges, meters):
     energies["control_loads"] = [whole - sum(cycles[index] for cycles in energies.values())
                                  for index, whole in enumerate(control)]
     for key, (ammeter, count) in setting["blocks"].items():
+        if key in energies:
+            raise WaveError(f"the block {key} has the name of an energy group")
         energies[key] = [count * cycle_energy(time, signal(waves, f"i({ammeter})"), vdd, edge) for edge in edges]
     return figures(port, energies, setting["mix"])

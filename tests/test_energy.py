@@ -179,3 +179,10 @@ def test_port_figures_split_the_control_supply():
     assert found["energy_proc_control_loads_fj"] == pytest.approx(60.0, rel=1e-6)
     assert found["energy_proc_decoder_fj"] == pytest.approx(24.0, rel=1e-6)
     assert found["energy_proc_columns_fj"] == pytest.approx(72.0, rel=1e-6)
+
+
+def test_no_block_takes_the_name_of_a_group():
+    for port, setting in energy.PORTS.items():
+        groups = {key for key, _ in energy.GROUPS[setting["subckt"]]}
+        assert not groups & set(setting["blocks"]), port
+        assert "control_loads" not in groups | set(setting["blocks"]), port
