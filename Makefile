@@ -70,8 +70,8 @@ test: requirements netlists rules
 
 .PHONY: rules
 
-rules: $(BUILD)/layout/alyra_column.gds $(BUILD)/layout/alyra_decoder_proc.gds $(BUILD)/layout/alyra_decoder_dp.gds $(BUILD)/layout/alyra_replica_row.gds $(BUILD)/layout/alyra_replica_column.gds
-	@for cell in alyra_column alyra_decoder_proc alyra_decoder_dp alyra_replica_row alyra_replica_column; do \
+rules: $(BUILD)/layout/alyra_column.gds $(BUILD)/layout/alyra_decoder_proc.gds $(BUILD)/layout/alyra_decoder_dp.gds $(BUILD)/layout/alyra_replica_row.gds $(BUILD)/layout/alyra_replica_column.gds $(BUILD)/layout/alyra_array.gds
+	@for cell in alyra_column alyra_decoder_proc alyra_decoder_dp alyra_replica_row alyra_replica_column alyra_array; do \
 	    echo "$$cell:"; $(PYTHON) -m alyra.rules $(BUILD)/layout/$$cell.gds $$cell || exit 1; \
 	done
 
@@ -146,6 +146,20 @@ $(REPLICA_LAYOUT): layout/alyra_replica.tcl layout/alyra_draw.tcl
 	done
 
 $(filter-out $(REPLICA_LAYOUT),$(REPLICA_CELLS:%=$(BUILD)/layout/%.gds)): $(REPLICA_LAYOUT)
+
+# -----------------------------------------------------------------------------
+# Array core from the drawn leaves
+# -----------------------------------------------------------------------------
+
+ARRAY_LAYOUT := $(BUILD)/layout/alyra_array.gds
+
+layout: $(ARRAY_LAYOUT)
+
+$(ARRAY_LAYOUT): layout/alyra_array.tcl layout/alyra_draw.tcl $(LAYOUT) $(DECODERS) $(REPLICA_LAYOUT)
+	@mkdir -p $(@D) $${HOME:-/tmp}
+	rm -f $(@D)/alyra_array.*
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic_array.log 2>&1
+	@[ -s $(@D)/alyra_array.gds ] && [ -s $(@D)/alyra_array.mag ] || { echo "$(@D)/alyra_array: not written, see $(@D)/magic_array.log"; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Block benches at the corner crossings, outside CI

@@ -103,6 +103,12 @@ band $yp [expr {$xp - 0.15}] 3.435
 via 3.285 $yp
 m2col 3.285 [expr {$ysensed - 0.15}] [expr {$yp + 0.15}]
 
+# This stage's vdd rail stops 0.30 um short of the right edge, because the
+# bit column's vss band of its clocked inverters ends 0.10 um below it there.
+set rail [expr {$ynext - 0.45}]
+box values [expr {$w - 0.30}]um [expr {$rail - 0.13}]um ${w}um [expr {$rail + 0.13}]um
+erase metal1
+
 # -----------------------------------------------------------------------------
 # Replica column: weak read stack
 # -----------------------------------------------------------------------------
