@@ -99,16 +99,17 @@ for {set column 0} {$column < $columns} {incr column} {
 }
 set x_end [expr {$x0 + $columns * $pitch}]
 
-set rr_at [dict get $replica_pins rwl_replica]
-set rr_own [dict get $row_pins rwl_replica]
-set row_x [expr {[lindex $rr_at 2] - [lindex $rr_own 0]}]
-set row_y [expr {[centre_y $rr_at] - [centre_y $rr_own]}]
+set column_band [dict get $replica_pins rwl_replica]
+set row_band [dict get $row_pins rwl_replica]
+set row_x [expr {[lindex $column_band 2] - [lindex $row_band 0]}]
+set row_y [expr {[centre_y $column_band] - [centre_y $row_band]}]
 place alyra_replica_row xreplica_row $row_x $row_y
 
 set proc_x [expr {$rc_x1 - $ps_x2}]
 set proc_y [expr {[centre_y [dict get $replica_pins wl0]] - [centre_y [dict get $proc_pins wl0]]}]
 place alyra_decoder_proc xdecoder_proc $proc_x $proc_y
 
+# 3 um holds the four Metal2 tracks of the gap
 set gap_x [expr {max($x_end, $row_x + $rr_x2)}]
 set dp_x [expr {$gap_x + 3.00 - $ds_x1}]
 set dp_y [expr {[centre_y [dict get $replica_pins rwl0]] - [centre_y [dict get $dp_pins rwl0]]}]
