@@ -199,8 +199,8 @@ set stack_bottom [expr {$ps_y1 + $proc_y}]
 set stack_vdd [expr {$stack_bottom - 0.50}]
 set stack_vss [expr {$stack_bottom - 1.10}]
 
-m2col $vss_x [expr {$stack_vss - 0.15}] [expr {$rc_y1 + 0.30}]
-m2col $vdd_x [expr {$stack_vdd - 0.15}] [expr {$rc_y1 + 0.30}]
+m2col $vss_x [expr {min($stack_vss, $column_vss) - 0.15}] [expr {$rc_y1 + 0.30}]
+m2col $vdd_x [expr {min($stack_vdd, $column_vdd) - 0.15}] [expr {$rc_y1 + 0.30}]
 m3row $column_vss $vss_x [centre_x [column_pin vss [expr {$columns - 1}]]]
 m3row $column_vdd $vdd_x [centre_x [column_pin vdd [expr {$columns - 1}]]]
 via2 $vss_x $column_vss
