@@ -137,17 +137,18 @@ proc input_line {y x1 x2} {
 # -----------------------------------------------------------------------------
 # Vertical Metal2 tracks on the left of every row carry the predecoded lines,
 # enable and the supplies down the stack, and the address lines through the
-# predecoders. Tracks 9 to 12 carry high0 to high3 in the stack and a0 to a1_b
-# in the low predecoder, one pair of uses never overlapping.
+# predecoders. The low and high lines share positions with a0 to a1_b, which
+# end below them. a2 to a3_b end at the top predecoder row, so their positions
+# are left empty beside enable and the low lines over the drivers: at 0.3 um
+# the sidewall coupling was most of their load.
 
 proc track_x {k} { return [expr {0.45 + 0.5 * $k}] }
 
 set track_of [dict create \
-    a2 0 a2_b 1 a3 2 a3_b 3 vss 4 \
-    low0 5 low1 6 low2 7 low3 8 \
-    high0 9 high1 10 high2 11 high3 12 \
-    a0 9 a0_b 10 a1 11 a1_b 12 \
-    enable 13 vdd 14]
+    vss 0 vdd 1 low0 2 low1 3 a3 4 low2 5 low3 6 a3_b 7 \
+    high3 8 high2 9 high1 10 high0 11 \
+    a0 8 a0_b 9 a1 10 a1_b 11 \
+    a2 12 enable 13 a2_b 14]
 
 # stack-frame y of each track's connections, kept per name
 set touches [dict create]
