@@ -127,9 +127,11 @@ proc m3_line {y x1 x2} {
     r metal3 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.12}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.12}]
 }
 
-# Metal1 input line from a track to a gate contact
+# Metal1 input line from a track to a gate contact, at the minimum width past
+# the via land to keep it off its neighbours
 proc input_line {y x1 x2} {
-    r metal1 [expr {$x1 - 0.15}] [expr {$y - 0.13}] [expr {$x2 + 0.13}] [expr {$y + 0.13}]
+    r metal1 [expr {$x1 - 0.15}] [expr {$y - 0.13}] [expr {$x1 + 0.15}] [expr {$y + 0.13}]
+    r metal1 $x1 [expr {$y - 0.08}] [expr {$x2 + 0.13}] [expr {$y + 0.08}]
 }
 
 # -----------------------------------------------------------------------------
@@ -137,18 +139,20 @@ proc input_line {y x1 x2} {
 # -----------------------------------------------------------------------------
 # Vertical Metal2 tracks on the left of every row carry the predecoded lines,
 # enable and the supplies down the stack, and the address lines through the
-# predecoders. The low and high lines share positions with a0 to a1_b, which
+# predecoders. The high lines share their positions with a0 to a1_b, which
 # end below them. a2 to a3_b end at the top predecoder row, so their positions
-# are left empty beside enable and the low lines over the drivers: at 0.3 um
-# the sidewall coupling was most of their load.
+# are left empty between the low lines over the drivers: at 0.3 um the
+# sidewall coupling was most of a line's load. The high lines stand in order
+# of length, the shortest next to enable, so a turned stack swaps them. Enable
+# has a track over the drivers only (see draw_stack).
 
-proc track_x {k} { return [expr {0.45 + 0.5 * $k}] }
-
-set track_of [dict create \
-    vss 0 vdd 1 low0 2 low1 3 a3 4 low2 5 low3 6 a3_b 7 \
-    high3 8 high2 9 high1 10 high0 11 \
-    a0 8 a0_b 9 a1 10 a1_b 11 \
-    a2 12 enable 13 a2_b 14]
+set track_x [dict create \
+    vss  0.40   vdd  0.81 \
+    low0 1.50   a3   1.95   low1 2.40   a3_b 2.85 \
+    low2 3.30   a2   3.75   low3 4.20   a2_b 4.65 \
+    high3 5.20  high2 5.75  high1 6.30  high0 6.85 \
+    a0   5.20   a0_b 5.75   a1   6.30   a1_b 6.85 \
+    enable 7.50]
 
 # stack-frame y of each track's connections, kept per name
 set touches [dict create]
@@ -167,8 +171,8 @@ proc gy_stack {y} {
 # via1 from a track onto a Metal1 line in the current row; returns the
 # track's x in the current slice frame
 proc tap_track {name y} {
-    global track_of ox
-    set x [expr {[track_x [dict get $track_of $name]] - $ox}]
+    global track_x ox
+    set x [expr {[dict get $track_x $name] - $ox}]
     via1_at $x $y
     touch $name $y
     return $x
@@ -176,8 +180,8 @@ proc tap_track {name y} {
 
 # via2 from a Metal3 line onto a track in the current row
 proc tap_track_m3 {name y} {
-    global track_of ox
-    set x [expr {[track_x [dict get $track_of $name]] - $ox}]
+    global track_x ox
+    set x [expr {[dict get $track_x $name] - $ox}]
     via2_at $x $y
     touch $name $y
     return $x
@@ -378,13 +382,19 @@ proc inverter_row {row pairs} {
 # -----------------------------------------------------------------------------
 # Rows 0 to 15 are the drivers, rows -1 to -4 the high predecoder's outputs,
 # -5 to -8 the low predecoder's and -9 and -10 the address inverters. The
-# address, enable and supply tracks end in pins on the bottom edge, which the
+# address, enable and supply lines end in pins on the bottom edge, which the
 # datapath stack turns to its top.
 
 proc draw_stack {cell band prefix turn} {
-    global turned touches track_of pitch
+    global turned touches track_x pitch width
     set turned $turn
     set touches [dict create]
+    set upright $track_x
+    if {$turn} {
+        for {set k 0} {$k < 4} {incr k} {
+            dict set track_x high$k [dict get $upright high[expr {3 - $k}]]
+        }
+    }
     load $cell
 
     for {set row 0} {$row < 16} {incr row} {
@@ -398,25 +408,37 @@ proc draw_stack {cell band prefix turn} {
     inverter_row -9 {a0 1.10 2.05 a1 1.57 2.55}
     inverter_row -10 {a2 1.10 2.05 a3 1.57 2.55}
 
+    # Enable climbs past the predecoders at the far edge, away from their
+    # tracks, and steps across to its own track on Metal3 just below row 0.
+    set riser [expr {$width - 0.31}]
+    set jog 0.40
+    row_frame -1
+    slice_at 0
+    m3_line $jog [tap_track_m3 enable $jog] $riser
+    via2_at $riser $jog
+    r metal2 [expr {$riser - 0.10}] [expr {$jog - 0.15}] [expr {$riser + 0.10}] [expr {10 * $pitch + 0.15}]
+
     # tracks, each from its lowest to its highest connection
     set bottom [expr {-10 * $pitch}]
-    set pins {a0 addr0 a1 addr1 a2 addr2 a3 addr3 enable enable vss vss vdd vdd}
+    set pins {a0 addr0 a1 addr1 a2 addr2 a3 addr3 vss vss vdd vdd}
     row_frame 0
     slice_at 0
     dict for {name ys} $touches {
-        set x [track_x [dict get $track_of $name]]
+        set x [dict get $track_x $name]
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
         if {[dict exists $pins $name]} { set y1 [expr {$bottom - 0.15}] }
         r metal2 [expr {$x - 0.10}] $y1 [expr {$x + 0.10}] $y2
     }
     foreach {name port} $pins {
-        set x [track_x [dict get $track_of $name]]
+        set x [dict get $track_x $name]
         lbl $port metal2 [expr {$x - 0.10}] [expr {$bottom - 0.15}] [expr {$x + 0.10}] [expr {$bottom + 0.15}]
     }
+    lbl enable metal2 [expr {$riser - 0.10}] [expr {$bottom - 0.15}] [expr {$riser + 0.10}] [expr {$bottom + 0.15}]
 
     save $cell
     gds write $cell
+    set track_x $upright
 }
 
 draw_stack alyra_decoder_proc 0.88 wl 0
