@@ -13,7 +13,6 @@
 * every input.
 xclock       clk         proc_clk                       vdd vss sg13g2_buf_4
 xtie_high    high                                       vdd vss sg13g2_tiehi
-xtie_data    high_data                                  vdd vss sg13g2_tiehi
 xtie_low     low                                        vdd vss sg13g2_tielo
 
 * input delay
@@ -47,26 +46,27 @@ xreplica_pd  replica     low  unused0  replica_pd  unused2  unused3  vdd vss aly
 creplica_pd  replica_pd  vss  10f
 
 * data registers
-* Each keeps its word through D, loads proc_din through its scan input on a write,
-* and takes the ungated clock. A clock gate in front of them adds 0.2 to 0.48 ns,
-* more than a user register's clock to pin, and the next cycle's word is then
-* written.
+* Each is the project's own register (xschem/alyra_data_register.sch): it keeps
+* its word by selecting its own Q, loads proc_din while write_data is high, and
+* takes the ungated clock. A clock gate in front of them adds 0.2 to 0.48 ns, more
+* than a user register's clock to pin, and the next cycle's word is then written.
+* The kit's scan register in its place drew about four times the energy a cycle.
 * The word loads whenever proc_we is high, so proc_en has one register to meet. A
-* word loaded without proc_en is never written. The buffer keeps the twelve scan
-* enables off the pin.
+* word loaded without proc_en is never written. The buffer keeps the twelve load
+* inputs off the pin.
 xwrite_data  write_data  we_d                           vdd vss sg13g2_buf_2
-xdin0        din0        clk  din0        high_data  proc_din0   write_data vdd vss sg13g2_sdfrbpq_1
-xdin1        din1        clk  din1        high_data  proc_din1   write_data vdd vss sg13g2_sdfrbpq_1
-xdin2        din2        clk  din2        high_data  proc_din2   write_data vdd vss sg13g2_sdfrbpq_1
-xdin3        din3        clk  din3        high_data  proc_din3   write_data vdd vss sg13g2_sdfrbpq_1
-xdin4        din4        clk  din4        high_data  proc_din4   write_data vdd vss sg13g2_sdfrbpq_1
-xdin5        din5        clk  din5        high_data  proc_din5   write_data vdd vss sg13g2_sdfrbpq_1
-xdin6        din6        clk  din6        high_data  proc_din6   write_data vdd vss sg13g2_sdfrbpq_1
-xdin7        din7        clk  din7        high_data  proc_din7   write_data vdd vss sg13g2_sdfrbpq_1
-xdin8        din8        clk  din8        high_data  proc_din8   write_data vdd vss sg13g2_sdfrbpq_1
-xdin9        din9        clk  din9        high_data  proc_din9   write_data vdd vss sg13g2_sdfrbpq_1
-xdin10       din10       clk  din10       high_data  proc_din10  write_data vdd vss sg13g2_sdfrbpq_1
-xdin11       din11       clk  din11       high_data  proc_din11  write_data vdd vss sg13g2_sdfrbpq_1
+xdin0        proc_din0   write_data  clk  din0   vdd vss alyra_data_register
+xdin1        proc_din1   write_data  clk  din1   vdd vss alyra_data_register
+xdin2        proc_din2   write_data  clk  din2   vdd vss alyra_data_register
+xdin3        proc_din3   write_data  clk  din3   vdd vss alyra_data_register
+xdin4        proc_din4   write_data  clk  din4   vdd vss alyra_data_register
+xdin5        proc_din5   write_data  clk  din5   vdd vss alyra_data_register
+xdin6        proc_din6   write_data  clk  din6   vdd vss alyra_data_register
+xdin7        proc_din7   write_data  clk  din7   vdd vss alyra_data_register
+xdin8        proc_din8   write_data  clk  din8   vdd vss alyra_data_register
+xdin9        proc_din9   write_data  clk  din9   vdd vss alyra_data_register
+xdin10       proc_din10  write_data  clk  din10  vdd vss alyra_data_register
+xdin11       proc_din11  write_data  clk  din11  vdd vss alyra_data_register
 
 * window chain, five cells set the window and two more the precharge tap
 xdelay0      delay0      replica_pd                     vdd vss sg13g2_dlygate4sd3_1
@@ -108,13 +108,11 @@ xbprecharge  pre_p_b     pre_p_b_int                    vdd vss sg13g2_buf_2
 * the other registers
 cwire_clk          clk          vss  46f
 
-* ties: high to seven reset pins over 100 um, high_data to twelve over 170 um; no
-* energy, as they never switch
+* tie: high to seven reset pins over 100 um; no energy, as it never switches
 cwire_high         high         vss  18f
-cwire_high_data    high_data    vss  31f
 cwire_low          low          vss  0.9f
 
-* write_data to twelve scan enables in rows 1 to 3, 170 um
+* write_data to twelve load inputs in rows 1 to 3, 170 um
 cwire_write_data   write_data   vss  31f
 
 * input buffers, each beside its register, 5 um

@@ -432,11 +432,12 @@ PINS = {
     "sg13g2_sdfrbp_1": ("Q", "Q_N", "CLK", "D", "RESET_B", "SCD", "SCE", "VDD", "VSS"),
     "sg13g2_dfrbpq_1": ("Q", "CLK", "D", "RESET_B", "VDD", "VSS"),
     "sg13g2_sdfrbpq_1": ("Q", "CLK", "D", "RESET_B", "SCD", "SCE", "VDD", "VSS"),
+    "alyra_data_register": ("D", "LOAD", "CLK", "Q", "VDD", "VSS"),
     "sg13g2_buf_1":    ("X", "A", "VDD", "VSS"),
     "sg13g2_buf_2":    ("X", "A", "VDD", "VSS"),
     "sg13g2_buf_4":    ("X", "A", "VDD", "VSS"),
 }
-REGISTERS = ("sg13g2_dfrbp_1", "sg13g2_sdfrbp_1", "sg13g2_dfrbpq_1", "sg13g2_sdfrbpq_1")
+REGISTERS = ("sg13g2_dfrbp_1", "sg13g2_sdfrbp_1", "sg13g2_dfrbpq_1", "sg13g2_sdfrbpq_1", "alyra_data_register")
 BLOCKS = {
     "alyra_control_proc": ("proc_clk", ["proc_en", "proc_we"] + [f"proc_addr{bit}" for bit in range(4)]
                            + [f"proc_din{bit}" for bit in range(12)]),

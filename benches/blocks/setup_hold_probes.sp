@@ -46,22 +46,22 @@ cwire    pin_d 0 0.9f
 xregister q clock pin_d reset vdd 0 sg13g2_dfrbpq_1
 .ends
 
-* write data: the scan input of a register keeping its word through D
+* write data: a data register loading on every edge
 .subckt probe_scan_data clock pin q reset vdd vbench offset=0
 vsource  source 0 pwl(0 0 {(e1 + offset - ramp)*1e-9} 0 {(e1 + offset + ramp)*1e-9} {vdd}
 + {(e1 + 2*period + offset - ramp)*1e-9} {vdd} {(e1 + 2*period + offset + ramp)*1e-9} 0
 + {(e1 + 3*period + offset - ramp)*1e-9} 0 {(e1 + 3*period + offset + ramp)*1e-9} {vdd}
 + {(e1 + 4*period + offset - ramp)*1e-9} {vdd} {(e1 + 4*period + offset + ramp)*1e-9} 0)
 xdriver  pin source vbench 0 sg13g2_buf_1
-xregister q clock q reset pin vdd vdd 0 sg13g2_sdfrbpq_1
+xregister pin vdd clock q vdd 0 alyra_data_register
 .ends
 
-* write enable: behind the input buffer, its register, and through a buf_2 the scan
-* enable of a data register
-* The data register's scan input is its Q through an inverter, so it toggles where
-* the scan enable is taken high and keeps its level where low. The capacitor stands for the scan
-* enables of the other eleven data registers, 4.8 fF each in the typical Liberty,
-* and the block's 31 fF estimate of their wire.
+* write enable: behind the input buffer, its register, and through a buf_2 the load
+* input of a data register
+* The data register's d is its Q through an inverter, so it toggles where load is
+* taken high and keeps its level where low. The capacitor stands for the load
+* inputs of the other eleven data registers, about 1.3 fF each from their gate
+* area, and the block's 31 fF estimate of their wire.
 .subckt probe_write clock pin q scan reset vdd vbench offset=0
 vsource  source 0 pwl(0 0 {(e1 + offset - ramp)*1e-9} 0 {(e1 + offset + ramp)*1e-9} {vdd}
 + {(e1 + 2*period + offset - ramp)*1e-9} {vdd} {(e1 + 2*period + offset + ramp)*1e-9} 0
@@ -72,9 +72,9 @@ xdelay   pin_d pin vdd 0 sg13g2_buf_1
 cwire    pin_d 0 1.8f
 xregister q q_b clock pin_d reset vdd 0 sg13g2_dfrbp_1
 xenable  scan_enable pin_d vdd 0 sg13g2_buf_2
-xscan    scan clock scan reset scan_b scan_enable vdd 0 sg13g2_sdfrbpq_1
+xscan    scan_b scan_enable clock scan vdd 0 alyra_data_register
 xinvert  scan_b scan vdd 0 sg13g2_inv_1
-cenable  scan_enable 0 84f
+cenable  scan_enable 0 45f
 .ends
 
 * -----------------------------------------------------------------------------
