@@ -4,7 +4,8 @@ ALYRA design review
 Each finding below is a failing case, with the fix that the design carries
 and the bench, row or test that covers it. Cases 1 to 12 were found on the
 design before the first cut, 13 to 23 on the first cut and while the column
-was drawn, and 24 to 28 in the last whole runs before release.
+was drawn, 24 to 28 in the last whole runs before release, and 29 to 36 on
+the second release and on the plan of the drawn array core.
 
 1. Findings
 -----------
@@ -140,12 +141,12 @@ The table lists every finding with its status in this release.
    * - 16. The replica cannot follow the extracted column, because both
        loads are typed in.
      - serious
-     - The replica stays a schematic, and the build writes its rbl load from
-       the column's extraction (alyra/replica_load.py), so a layout change
-       reaches it at the next build. replica_margin compares the replica with
-       the extracted column's rbl carrying a -4 sigma read stack.
-     - replica bench, row replica_margin at every corner;
-       tests/test_replica_load.py.
+     - The replica row and replica column are drawn leaves, so the replica
+       rbl runs over 16 dummy cells with a real column's wire, junction and
+       coupling load, and the build step that wrote a typed-in load retired.
+       replica_margin compares the replica's extraction with the extracted
+       column's rbl carrying a -4 sigma read stack.
+     - replica bench, row replica_margin at every corner.
    * - 17. Leakage is averaged over stored states.
      - minor
      - The leakage bench holds one column of ones and one of zeros and
@@ -243,3 +244,77 @@ The table lists every finding with its status in this release.
      - Both targets depend on a requirements target that installs
        requirements.txt.
      - the Makefile; ``.ci/run`` on a clean clone with an empty HOME.
+   * - 29. The replica word line is lighter than a real one: a typed-in
+       7.8 fF and eleven gates against about 26 fF of real rwl, both driven
+       from unloaded buffers, so the replica may turn on early unseen.
+     - moderate
+     - A drawn replica row of dummy cells across the twelve columns, driven
+       by its own word-line driver, and the replica column at the far end of
+       the real rwl lines. The replica bench drives a real rwl over twelve
+       extracted columns, its row storing 1, through a real driver, and
+       prints both arrivals. rwl_replica still carries about 2 fF less wire
+       in the leaf and 4.9 fF less in the core, and arrives 10 to 22 ps
+       early; replica_margin holds at 1.86 at ss with that included.
+     - replica bench at every corner (replica_margin, and the arrivals
+       rwl_ns, rwl_replica_ns and rwl_lead_ns); doc/design_notes.md sections
+       12 and 14.
+   * - 30. The control blocks carry no wire, and the hold figures rest on
+       that.
+     - moderate
+     - An estimated wire on every route from a control block to the core
+       (spice/alyra_wires.spice) and on every net leaving a register or gate
+       inside each control block, each with its basis; the 10.8 fF lumps
+       retired.
+     - power, setup_hold and every whole-array bench; tests/test_periphery.py
+       holds the macro and the block benches to one wire file.
+   * - 31. Hold under the clock wire: input_hold_fast holds 0.1 ns at ff
+       against 0.088 ns, and the clock net's wire adds 15 to 25 ps.
+     - serious
+     - With the wires in, hold at ff was 0.116 ns (proc_addr). One kit buffer
+       between each address, enable and write-enable pin and its register;
+       the setup probes carry the same buffers, and the row is judged at
+       -40 and 105 C.
+     - setup_hold, rows input_hold_fast (ff, -40 and 105 C) and
+       input_hold_slack (every corner); tests/test_setup_hold.py holds each
+       probe to its block's loads.
+   * - 32. The column's periphery has no substrate ties of its own.
+     - minor
+     - Every leaf drawn for the core (driver stacks, replica row and column)
+       carries its own substrate and well ties, checked leaf by leaf and on
+       the whole core.
+     - ``make rules`` (LU.b) on every drawn cell and on alyra_array; kit DRC
+       in signoff/alyra_array.toml.
+   * - 33. Ideal switches hold start states in control_dp and the model's
+       stage decks.
+     - minor
+     - control_dp holds done through sg13g2_ebufn_2 drivers. The stage decks
+       keep their switches on the column latches, because a kit tristate's
+       2 fF slowed the measured output stages by 28 to 195 ps; the reason
+       stands beside them.
+     - control_dp bench, row dp_power_up at tt, ss and ff.
+   * - 34. Replica-row dummies with their read stacks off would load
+       rwl_replica with overlap capacitance only, 6 to 8 fF light.
+     - moderate
+     - The row dummies' storage is tied so that the lower read device is on,
+       and the upper device's drain is left uncontacted, so it inverts as in
+       a cell storing 1.
+     - LVS of alyra_replica_row; replica bench arrivals.
+   * - 35. The power margin: with the wires in, the power row was estimated
+       at 0.39 to 0.41 mW against 0.4 mW.
+     - serious
+     - Measured at each step (doc/design_notes.md section 11): 0.389 mW with
+       the wires and input buffers, 0.399 mW with the drawn stacks and
+       replica. Kit registers without Q_N, buf_2 line drivers where the order
+       rows allow, shorter stack wiring, and the project's own data registers
+       bring it under the 0.36 mW stretch. The model's supply power
+       (model_power) follows.
+     - power bench, rows power and power_margin; model_power; the energy
+       table of doc/datasheet.md section 5 (model_power's metered cells,
+       scripts/energy_table.py).
+   * - 36. The CI budget could not close with the drawn core and the
+       variant.
+     - serious
+     - The replica and stacks are leaves of their own, so their block benches
+       simulate only their own extraction. The variant is not built.
+     - user and system time of ``.ci/run`` on a clean clone, recorded in
+       doc/datasheet.md section 9.

@@ -90,16 +90,17 @@ The 3 ns stretch is missed, and every attempt below kept the replica stack and i
 The wire loads took the power row from 0.373 to 0.386 mW at tt, and the input buffers of section 10 to 0.389 mW (power bench, `signoff sim signoff/alyra.toml power --corner tt`, schematic control blocks, extracted column). The cuts below follow the order of the plan's lever table, each measured on the same bench. The energy table of the datasheet (section 5) comes from the model_power run's metered cells.
 
 1. Processor read bitline swing, not built. In the stage deck at tt a nominal cell pulls blb through the 0.6 V sense trip 0.35 ns after the word line rises and to 0.1 V at 0.60 ns, while the word line stays open 1.86 ns. A read costs 58 fJ a column, about 24 fJ of it the bitline's full swing. A window closed by a processor replica must still hold a -4 sigma cell with margin at ss, where read_in_window has 0.26 ns to spare, so at tt it would close well after a nominal bitline has reached ground and the swing would stay. A window closed by the set sense latch needs a signal out of the drawn column, which is left for a later drawing.
-2. Register clock energy. The typical Liberty gives the kit registers with and without Q_N the same clock energy (about 21 fJ a cycle with D steady), so only Q_N's own switching can be saved. The processor address, enable and data registers, whose Q_N is unused, became sg13g2_dfrbpq_1 and sg13g2_sdfrbpq_1, and the power fell from 0.389 to 0.384 mW with the datapath address registers changed too. Those four went back to sg13g2_dfrbp_1 for hold (section 10, item 3). Transistor-level registers were not tried; they would need their own setup and hold in the probes.
+2. Register clock energy, kit cells. The typical Liberty gives the kit registers with and without Q_N the same clock energy (about 21 fJ a cycle with D steady), so only Q_N's own switching can be saved. The processor address, enable and data registers, whose Q_N is unused, became sg13g2_dfrbpq_1 and sg13g2_sdfrbpq_1, and the power fell from 0.389 to 0.384 mW with the datapath address registers changed too. Those four went back to sg13g2_dfrbp_1 for hold (section 10, item 3).
 3. Delay chains and line drivers. The window chains were not cut, because the window rows set their length and sg13g2_dlygate4sd3_1 already gives the kit's longest delay for its energy (158 fJ a cycle for the processor chain, 96 fJ for the datapath's two cells). With buf_2 in place of buf_4 on the processor's enable, write, read and precharge lines the power was 0.379 mW, but precharge came back 11 ps before the word lines fell at ss (precharge_after_wordline, order bench). With enable back on its buf_4 every order and window row is met at tt, ss and ff and the power is 0.382 mW, which is kept.
+4. Register energy, own registers. Once the drawn driver stacks and replica were in, their real wire took the power row to 0.399 mW and the model's supply power to 0.404 mW, over the 0.4 mW of model_power, and the twelve kit scan registers still drew 686 fJ a cycle. The data registers are now the project's own (xschem/alyra_data_register.sch): a transmission-gate master-slave register with a load select in front and no reset, minimum devices except its 0.3/0.6 um output. With it the power fell to 0.333 mW. Its first version had a hold of 0.088 ns at ff, and a larger clock inverter did not help (0.100 ns at 105 C). A 0.25 um long select gate on d slows d into the master and gives 0.074 ns at ff and -40 C and 0.072 ns at 105 C, with the worst input hold at ff set by dp_addr at 0.076 ns; a 0.5 um gate gave 0.060 ns at -40 C but 0.129 ns at 105 C, where the output's push-out failed the bench's 10% bound.
 
-The stretch is missed by about 22 uW after these three attempts and stays in signoff/pending with its best figure. The largest items left are the data registers (740 fJ a cycle), the columns (1.07 pJ for both ports) and the processor clock net (202 fJ), whose buffer is not cut because hold rests on it.
+With the fourth cut and the shorter stack wiring of section 12 the stretch is met (section 5 of the datasheet has the figure of the release run). The largest items left are the columns, the processor clock net, whose buffer is not cut because hold rests on it, and the address registers.
 
 ## 12. Drawn driver stacks and replica
 
 1. The gate contacts' 0.30 um poly lands sat 0.04 um from the fingers they feed, which the kit deck flagged 56 times in each stack as a poly notch (Gat.b). Each land and its bar to the finger are now one 0.30 um block.
 2. The pinned Metal2 tracks of the stacks stopped at the bottom rail's via, with no Metal2 end past it (M2.c1). They now run 0.15 um past the edge, where the pins are labelled.
-3. The predecoders take ten rows, 31.4 um, so each stack reaches about 19 um past the column's ends, and the drawn enable line carries 39.4 fF against the 8.5 fF of the schematic estimate. The predecoded lines carry 12.8 to 27.2 fF each against 8.5 fF. Folding the predecoders into about four rows needs other routing, because two gates side by side collide on Metal1 and Metal2.
+3. The predecoders take ten rows, 31.4 um, so each stack reaches about 19 um past the column's ends, and the first drawing's enable line carried 39.4 fF against the 8.5 fF of the schematic estimate, its predecoded lines 12.8 to 27.2 fF each. Enable now climbs from its pin at the stack's far edge and crosses below row 0 to a track of its own over the drivers, the lines that serve only the predecoders stop there, and the tracks over the drivers stand 0.7 um apart: enable carries 20.2 fF and the predecoded lines 8.0 to 21.8 fF, 31% less in all, and the power row fell from 0.399 to 0.391 mW. Folding the predecoders into about four rows needs a new routing plan, because two gates side by side leave no room for the tracks that pass through a row, and was not done.
 4. The replica column failed LVS (95 nets against 109), because mirrored dummies share their open access drains on the bitline edge. The column dummy has bl_drain and blb_drain ports, joined in pairs. The dummy alone cannot pass LVS, since a label on diffusion becomes a net of its own, so it is judged inside the replica column only.
 5. The replica bench stalled at ss and -40 C and was stopped after 7 minutes: the dummies' open drains float, and PSP adds no gmin. A 1 Tohm shunt on every node (`.option rshunt=1e12`) brought the run to 41 s.
 6. The access bench stopped with 'device already exists', because the dummies' xschem netlists hold top-level devices and signoff drops only the includes of the cells it lists. The dummies and alyra_replica are listed in signoff/alyra.toml.
@@ -111,3 +112,10 @@ The stretch is missed by about 22 uW after these three attempts and stays in sig
 
 1. The replica's weak stack became drawn, so a slip in its schematic no longer reached any simulation. The circuit fault that moves a model figure is now a slip in the datapath control (the precharge turned off from the first window tap instead of the pending read), caught by dp_precharge_off_first on the control_dp bench. Taking precharge off from the window itself was tried first and left the row met at 0.014 ns at tt, because the enable path is as slow as the or2 and buf_2; it was not kept as the fault.
 2. A kit tristate buffer in place of the ideal switches that set the stage decks' column latches before the timed edges added about 2 fF to those nodes and slowed the measured output stages by 28 to 195 ps at tt. The stage decks keep their switches, with the reason beside them; the control_dp bench holds done through sg13g2_ebufn_2 drivers.
+
+## 14. Array core
+
+1. In headless Magic, `findlabel` does nothing without a box in a window, and the placement script kept the previous box, so the replica row and the datapath stack landed 12 and 40 um off and DRC showed several hundred errors. The script selects the top cell before `findlabel` and stops when the box has not moved.
+2. The replica column's done-buffer vdd rail lay 0.10 um from column 0's clocked-inverter vss band at their shared edge (M1.b), although each leaf is clean alone. The rail now stops 0.30 um short of the replica column's right edge.
+3. Metal1 band extensions ended 0.13 um past their via centres, which left 0.035 um of end cover (V1.c1). They end 0.15 um past.
+4. In the core's extraction a real rwl carries 30.2 fF of wiring and rwl_replica 25.3 fF, mostly the 3.9 fF that a real rwl has to its neighbouring rwl and the 7.7 um run across the gap beside the replica driver. replica_margin runs on the leaves' own extractions and does not see this; the replica bench prints the arrival of both lines.
