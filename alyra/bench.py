@@ -24,7 +24,7 @@ def pattern(time, waves, cycles):
     return {
         "bit_errors": len(errors),
         "checked_bits": checks.checked_bits(cycles),
-        "unselected_wl_peak": checks.unselected_peak(time, waves, cycles),
+        "unselected_wl_peak": checks.unselected_peak(time, waves, cycles, checks.CORE),
     }
 
 
@@ -35,7 +35,8 @@ def access(time, waves, cycles):
     windows = checks.pulse_widths(time, signal(waves, "xdut.denable"), vdd / 2)
     if not len(windows):
         raise WaveError("the datapath window never opens")
-    gaps = checks.precharge_gaps(time, waves, cycles, checks.read_wordline, lambda cycle: cycle.dp_addr, "xdut.pre_d_b")
+    gaps = checks.precharge_gaps(time, waves, cycles, lambda row: checks.read_wordline(row, checks.CORE),
+                                 lambda cycle: cycle.dp_addr, "xdut.pre_d_b")
     return {
         "dp_access_ns": max(delay for *_, delay in found) * 1e9,
         "dp_access_fastest_ns": min(delay for *_, delay in found) * 1e9,

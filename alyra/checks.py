@@ -21,12 +21,18 @@ def dp_dout(bit):
     return f"dp_dout{bit}"
 
 
-def wordline(row):
-    return f"xdut.wl{row}"
+# Word lines of the block benches' periphery, and of the whole-array benches'
+# core, where they are nets inside alyra_array
+PERIPHERY = "xdut"
+CORE = "xdut.xcore"
 
 
-def read_wordline(row):
-    return f"xdut.rwl{row}"
+def wordline(row, level=PERIPHERY):
+    return f"{level}.wl{row}"
+
+
+def read_wordline(row, level=PERIPHERY):
+    return f"{level}.rwl{row}"
 
 
 def supply_level(waves):
@@ -93,7 +99,7 @@ def checked_bits(cycles):
 # Word-line glitches
 # -----------------------------------------------------------------------------
 
-def unselected_peak(time, waves, cycles):
+def unselected_peak(time, waves, cycles, level=PERIPHERY):
     """The highest unselected word line of either port, as a share of vdd.
 
     A line is unselected for a whole cycle, from its clock edge to the next,
@@ -108,9 +114,9 @@ def unselected_peak(time, waves, cycles):
         proc_row, dp_row = seq.selected_lines(cycle)
         for row in range(seq.WORDS):
             if row != proc_row:
-                worst = max(worst, peak(time, signal(waves, wordline(row)), start, stop))
+                worst = max(worst, peak(time, signal(waves, wordline(row, level)), start, stop))
             if row != dp_row:
-                worst = max(worst, peak(time, signal(waves, read_wordline(row)), start, stop))
+                worst = max(worst, peak(time, signal(waves, read_wordline(row, level)), start, stop))
     return worst / vdd
 
 

@@ -311,7 +311,7 @@ def access_command(simulate, folder, model):
 
     cycles = seq.model_access_cycles()
     changes, _ = model("access", cycles)
-    time, waves = simulate("reference", "reference.sp")
+    time, waves = simulate("reference", "reference.sp", extracted=("alyra_array",))
     reference = checks.access_times(time, waves, cycles, REFERENCE_FIRST_CYCLE)
     found = stages.access_errors(changes, reference, REFERENCE_FIRST_CYCLE)
 

@@ -116,8 +116,8 @@ def read_point(folder, corner, vdd, temp, row=ROW):
     cells = list((folder / "spec" / BENCH).glob("*/cells.spice"))
     if len(cells) != 1:
         raise ResultError(f"{folder}: {len(cells)} {BENCH} runs, expected one")
-    if netlists(cells[0].read_text()).get("alyra_column") != "extracted":
-        raise ResultError(f"{cells[0]}: alyra_column is not the extracted column")
+    if netlists(cells[0].read_text()).get("alyra_array") != "extracted":
+        raise ResultError(f"{cells[0]}: alyra_array is not the extracted core")
     return value
 
 

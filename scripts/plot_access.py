@@ -38,8 +38,8 @@ def run_title(folder):
     if not first.startswith("* run at "):
         raise SystemExit(f"error: {folder / 'run.sp'} does not start with its corner")
     corner = ", ".join(first[len("* run at "):].split(", ")[:3])
-    extracted = "alyra_column, extracted" in (folder / "cells.spice").read_text()
-    return f"{'extracted column' if extracted else 'schematic'}, {corner}"
+    extracted = "alyra_array, extracted" in (folder / "cells.spice").read_text()
+    return f"{'extracted core' if extracted else 'schematic'}, {corner}"
 
 
 def main(argv):

@@ -120,7 +120,7 @@ def draw(curves, commit, tree, limit, out):
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, ncol=2, loc="lower left")
     changed = "" if tree == "clean tree" else ", uncommitted changes"
-    axes.set_title(f"Datapath access, access bench, extracted column, schematic control blocks\n"
+    axes.set_title(f"Datapath access, access bench, extracted core, schematic control blocks\n"
                    f"signoff sim runs at commit {commit}{changed}",
                    fontsize=9)
     figure.tight_layout()

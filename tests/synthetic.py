@@ -4,6 +4,7 @@
 
 import numpy as np
 
+from alyra import checks
 from alyra import sequences as seq
 
 STEP = 10e-12
@@ -19,10 +20,11 @@ def ramp(time, start, old, new):
     return old + (new - old) * share
 
 
-def ideal(cycles, vdd=1.2, access=None):
+def ideal(cycles, vdd=1.2, access=None, hierarchy=checks.PERIPHERY):
     """(time, waves) of a macro that does exactly what sequences expects.
 
-    access(cycle, bit) may give a datapath output delay of its own.
+    access(cycle, bit) may give a datapath output delay of its own. The word
+    lines are named inside hierarchy.
     """
     end = seq.edge_time(len(cycles)) + 1e-9
     time = np.arange(0, end + STEP / 2, STEP)
@@ -50,7 +52,7 @@ def ideal(cycles, vdd=1.2, access=None):
             waves[f"{port}_dout{bit}"] = values
 
     for row in range(seq.WORDS):
-        for name, pick in ((f"xdut.wl{row}", 0), (f"xdut.rwl{row}", 1)):
+        for name, pick in ((checks.wordline(row, hierarchy), 0), (checks.read_wordline(row, hierarchy), 1)):
             values = np.zeros_like(time)
             for index, cycle in enumerate(cycles):
                 if seq.selected_lines(cycle)[pick] == row:

@@ -126,7 +126,7 @@ def test_droop_is_lowest_bitline_before_word_line(column, side, dip):
 
 def test_bench_prints_figures(tmp_path, capsys):
     cycles = seq.pattern_cycles()
-    time, waves = ideal(cycles)
+    time, waves = ideal(cycles, hierarchy=checks.CORE)
     write_wrdata(tmp_path / "waves.dat", time[::5], {k: v[::5] for k, v in waves.items()})
     assert bench.main(["pattern", str(tmp_path)]) == 0
     out = capsys.readouterr().out
@@ -135,10 +135,33 @@ def test_bench_prints_figures(tmp_path, capsys):
 
 def test_bench_fails_on_missing_signal(tmp_path):
     cycles = seq.pattern_cycles()
-    time, waves = ideal(cycles)
-    del waves["xdut.rwl7"]
+    time, waves = ideal(cycles, hierarchy=checks.CORE)
+    del waves["xdut.xcore.rwl7"]
     write_wrdata(tmp_path / "waves.dat", time[::5], {k: v[::5] for k, v in waves.items()})
     assert bench.main(["pattern", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("name", ["pattern", "access"])
+def test_whole_array_bench_fails_on_periphery_word_lines(tmp_path, name):
+    cycles = seq.SEQUENCES[name]()
+    time, waves = ideal(cycles)
+    write_wrdata(tmp_path / "waves.dat", time[::5], {k: v[::5] for k, v in waves.items()})
+    assert bench.main([name, str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.05), (0.05, 0.2)])
+def test_pattern_bench_reads_the_core_word_lines(tmp_path, capsys, first, second):
+    cycles = seq.pattern_cycles()
+    time, waves = ideal(cycles, hierarchy=checks.CORE)
+    start = seq.edge_time(3)
+    proc_row, dp_row = seq.selected_lines(cycles[3])
+    wl, rwl = f"xdut.xcore.wl{(proc_row or 0) + 1}", f"xdut.xcore.rwl{(dp_row or 0) + 1}"
+    waves[wl] = waves[wl] + ramp(time, start + 1e-9, 0, first * 1.2) - ramp(time, start + 2e-9, 0, first * 1.2)
+    waves[rwl] = waves[rwl] + ramp(time, start + 1e-9, 0, second * 1.2) - ramp(time, start + 2e-9, 0, second * 1.2)
+    write_wrdata(tmp_path / "waves.dat", time, waves)
+    assert bench.main(["pattern", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert f"unselected_wl_peak = {max(first, second):g}" in out
 
 
 def test_bench_fails_without_file(tmp_path):
@@ -183,7 +206,7 @@ def test_pulse_widths_of_the_window():
 
 def test_access_bench_prints_figures(tmp_path, capsys):
     cycles = seq.access_cycles()
-    time, waves = ideal(cycles, access=lambda index, bit: 1.5e-9 if bit == 4 else OUTPUT_DELAY)
+    time, waves = ideal(cycles, access=lambda index, bit: 1.5e-9 if bit == 4 else OUTPUT_DELAY, hierarchy=checks.CORE)
     write_wrdata(tmp_path / "waves.dat", time, waves)
     assert bench.main(["access", str(tmp_path)]) == 0
     out = capsys.readouterr().out

@@ -21,17 +21,31 @@ def instances(path):
     return found
 
 
+def macro_instances():
+    """The top level's instances and the core's, which share their net names."""
+    top = instances("spice/alyra.spice")
+    core = instances("spice/alyra_array.spice")
+    assert not set(top) & set(core)
+    return {**top, **core}
+
+
 @pytest.mark.parametrize("block", BLOCKS)
 def test_periphery_matches_the_macro(block):
-    macro = instances("spice/alyra.spice")
+    macro = macro_instances()
     periphery = instances("benches/lib/periphery.sp")
     assert block in macro and block in periphery
     assert periphery[block] == macro[block]
 
 
 def test_every_macro_block_outside_the_columns_is_in_the_periphery():
-    macro = {name for name in instances("spice/alyra.spice") if not name.startswith("xcolumn")}
+    macro = {name for name in macro_instances() if not name.startswith("xcolumn") and name != "xcore"}
     assert macro == set(BLOCKS)
+
+
+def test_core_is_wired_by_its_own_port_names():
+    ports = re.sub(r"\n\+", " ", open("spice/alyra_array.spice").read())
+    ports = re.search(r"^\.subckt alyra_array (.*)$", ports, re.MULTILINE).group(1).split()
+    assert instances("spice/alyra.spice")["xcore"] == ports + ["alyra_array"]
 
 
 def capacitors(path):

@@ -146,8 +146,8 @@ def test_access_plot_of_garbled_table_fails(tmp_path):
 # One access run folder
 # -----------------------------------------------------------------------------
 
-EXTRACTED = "* The cells of bench access\n* alyra_column, extracted by Magic\n.subckt alyra_column rbl vdd vss\n.ends\n"
-SCHEMATIC = "* The cells of bench access\n* alyra_column\n.subckt alyra_column rbl vdd vss\n.ends\n"
+EXTRACTED = "* The cells of bench access\n* alyra_array, extracted by Magic\n.subckt alyra_array rbl vdd vss\n.ends\n"
+SCHEMATIC = "* The cells of bench access\n* alyra_array\n.subckt alyra_array rbl vdd vss\n.ends\n"
 
 
 def access_run(tmp_path, lines, cells=EXTRACTED, runs=1):
@@ -195,9 +195,9 @@ def test_point_without_table_fails(tmp_path):
         access_curves.read_point(folder, "ss", 1.08, -40)
 
 
-def test_point_on_schematic_column_fails(tmp_path):
+def test_point_on_schematic_core_fails(tmp_path):
     folder = access_run(tmp_path, ["dp_access,ss temp=-40 vdd=1.08,3.6,ns,configured"], cells=SCHEMATIC)
-    with pytest.raises(ResultError, match="not the extracted column"):
+    with pytest.raises(ResultError, match="not the extracted core"):
         access_curves.read_point(folder, "ss", 1.08, -40)
 
 
