@@ -8,20 +8,20 @@ current_design alyra_bist
 # Port budgets
 # -----------------------------------------------------------------------------
 # Setup and hold are the datasheet's worst over its five corners (proc_we
-# setup, proc_addr hold), and done and fail are held to them as well. start
+# setup, proc_din hold), and done and fail are held to them as well. start
 # and rst_n come from registers on the same clock and may take a fifth of the
 # period.
 
 set clk_period           10.0
-set macro_setup_ns       0.414
-set macro_hold_ns        0.208
+set macro_setup_ns       0.421
+set macro_hold_ns        0.195
 set start_launch_max_ns  2.0
 set output_load_pf       0.010
 
 # The macro's proc_clk to proc_dout, the sum of the model bench's processor
 # stages at ss (late, a falling bit) and at ff (early, a rising bit)
-set dout_launch_max_ns   3.189
-set dout_launch_min_ns   1.140
+set dout_launch_max_ns   3.346
+set dout_launch_min_ns   1.183
 
 # -----------------------------------------------------------------------------
 # Clock

@@ -28,14 +28,14 @@ module alyra #(
     parameter real T_PROC_OUTPUT_FALL_NS = 0.28,   // sense output to a falling proc_dout pin
     // Setup and hold: the datasheet's worst figure over its five corners
     // (datasheet section 1.1), not a run's.
-    parameter real SETUP_PROC_ADDR_NS    = -0.012, // proc_addr and proc_en against proc_clk
-    parameter real HOLD_PROC_ADDR_NS     = 0.208,
-    parameter real SETUP_PROC_DIN_NS     = 0.136,  // proc_din against proc_clk
-    parameter real HOLD_PROC_DIN_NS      = 0.056,
-    parameter real SETUP_PROC_WE_NS      = 0.414,  // proc_we against proc_clk
-    parameter real HOLD_PROC_WE_NS       = 0.204,
-    parameter real SETUP_DP_ADDR_NS      = 0.069,  // dp_addr against dp_clk
-    parameter real HOLD_DP_ADDR_NS       = 0.129,
+    parameter real SETUP_PROC_ADDR_NS    = 0.027,  // proc_addr and proc_en against proc_clk
+    parameter real HOLD_PROC_ADDR_NS     = 0.169,
+    parameter real SETUP_PROC_DIN_NS     = 0.009,  // proc_din against proc_clk
+    parameter real HOLD_PROC_DIN_NS      = 0.195,
+    parameter real SETUP_PROC_WE_NS      = 0.421,  // proc_we against proc_clk
+    parameter real HOLD_PROC_WE_NS       = 0.142,
+    parameter real SETUP_DP_ADDR_NS      = 0.023,  // dp_addr against dp_clk
+    parameter real HOLD_DP_ADDR_NS       = 0.185,
     // Energy and leakage (placeholders, as above)
     parameter real E_PROC_WRITE_PJ       = 1.6,    // one processor write cycle
     parameter real E_PROC_READ_PJ        = 1.3,    // one processor read cycle

@@ -69,13 +69,17 @@ xdin10       proc_din10  write_data  clk  din10  vdd vss alyra_data_register
 xdin11       proc_din11  write_data  clk  din11  vdd vss alyra_data_register
 
 * window chain, five cells set the window and two more the precharge tap
+* The tap's second cell was a dlygate4sd2: with the drawn decoder stacks and the
+* estimated wires the word lines fell later, and precharge came back 23 ps before
+* them at ss. The sd3 puts the tap about 0.18 ns later at tt; precharge still has
+* most of the 10 ns cycle.
 xdelay0      delay0      replica_pd                     vdd vss sg13g2_dlygate4sd3_1
 xdelay1      delay1      delay0                         vdd vss sg13g2_dlygate4sd3_1
 xdelay2      delay2      delay1                         vdd vss sg13g2_dlygate4sd3_1
 xdelay3      delay3      delay2                         vdd vss sg13g2_dlygate4sd3_1
 xdelay4      replica_end delay3                         vdd vss sg13g2_dlygate4sd3_1
 xdelay5      delay5      replica_end                    vdd vss sg13g2_dlygate4sd3_1
-xdelay6      replica_tap delay5                         vdd vss sg13g2_dlygate4sd2_1
+xdelay6      replica_tap delay5                         vdd vss sg13g2_dlygate4sd3_1
 
 * window and its enables
 xwindow      window      replica_pd  replica_end        vdd vss sg13g2_xor2_1

@@ -85,6 +85,11 @@ vbench  vbench 0 {vdd}
 vdd     vdd    0 {vdd}
 vreset  reset  0 pwl(0 0 0.3n 0 0.4n {vdd})
 
+* The write-data registers have no reset, and the operating point can leave
+* one between levels (seen at sf), so each starts low. A probe's first edge
+* needs its register at a level before it.
+.ic v(q_proc_din_setup)=0 v(q_proc_din_hold)=0 v(scan_proc_we_setup)=0 v(scan_proc_we_hold)=0
+
 * one probe for the setup side and one for the hold side of each input class
 xproc_addr_setup proc_ck pin_proc_addr_setup q_proc_addr_setup                       reset vdd vbench probe_buffered_data offset={proc_addr_setup}
 xproc_addr_hold  proc_ck pin_proc_addr_hold  q_proc_addr_hold                        reset vdd vbench probe_buffered_data offset={proc_addr_hold}

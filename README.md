@@ -5,23 +5,29 @@ ALYRA is a 16-word by 12-bit dual-port register file for IHP SG13G2 at 1.2 V. It
 ## 1. Block diagram
 
 ```
- proc_clk proc_en proc_we proc_addr[3:0] proc_din[11:0]      dp_clk  dp_addr[3:0]
-     |       |       |         |              |                 |         |
- +---v-------v-------v---------v--------------v---+     +-------v---------v------+
- | alyra_control_proc                             |     | alyra_control_dp       |
- | registers, replica register, window, precharge |     | registers, window,     |
- +---+-----------+---------+--------+--------+----+     | capture, precharge     |
-     | addr,     | pre_p_b | write  | read   | din      +--+--------+-----+----+-+
-     | enable    |         |        |        |             | addr,  |     |    ^ done
- +---v---------------+     |        |        |          +--v-----+  |     |  +-+------------+
- | alyra_decoder_    |     |        |        |          | alyra_ |  |     |  | alyra_replica|
- | proc, wl[15:0]    |     |        |        |          | decoder|  |     +--> replica rbl  |
- +---+---------------+     |        |        |          | _dp    |  |        +--------------+
-     |                     v        v        v          +--+-----+  | pre_d_b, capture
-     +------> 12 x alyra_column: 16 x alyra_cell, alyra_precharge, <+---------+
-              alyra_write_driver, alyra_sense_proc, alyra_sense_dp
-                     |                                  |
-              proc_dout[11:0]                     dp_dout[11:0]
+            dp_clk  dp_addr[3:0]
+               |         |
+   +-----------v---------v------------------------------------------+
+   | alyra_control_dp: registers, replica register, window, capture |
+   +--+---------+----------------+------------------+---------+-----+
+      | pre_d_b | capture        ^ done             | enable  | addr
+ +----v---------v----------------+------------------v---------v------------+
+ | alyra_array (drawn core)  alyra_replica_row: 12 dummies and its driver  |
+ | +-----------+ +---------+ +------------------------------+ +----------+ |
+ | | alyra_    | | alyra_  | | 12 x alyra_column:           | | alyra_   | |
+ | | decoder_  | | replica_| | 16 x alyra_cell, precharge,  | | decoder_ | |
+ | | proc      | | column  | | write driver, both senses    | | dp       | |
+ | | wl[15:0] -+-+-> wl  --+-+->                        <----+-+ rwl[15:0]| |
+ | +-----------+ +---------+ +------------------------------+ +----------+ |
+ +------^------------^--------------^---------------+-------------+--------+
+        | addr,      | pre_p_b,     | din[11:0]     |             |
+        | enable     | write, read  |               v             v
+   +----+------------+--------------+-------+   proc_dout[11:0]  dp_dout[11:0]
+   | alyra_control_proc: input buffers,     |
+   | registers, data registers, window      |
+   +----^-------^-------^---------^---------+
+        |       |       |         |
+   proc_clk  proc_en  proc_we  proc_addr[3:0], proc_din[11:0]
 ```
 
 ## 2. Results

@@ -48,7 +48,7 @@ A run therefore takes 162 cycles, which is 1.62 us at 100 MHz. A start that is s
 
 ## 3. Timing
 
-The controller is taken through the kit's stock OpenROAD flow by `python3 -m alyra.bist_flow RUN_FOLDER`, with flow/alyra_bist.sdc at a 10 ns clock, at the slow and fast corners with 5% early and late derates. The outputs must meet the macro's worst setup (0.414 ns, proc_we) and hold (0.208 ns, proc_addr) from datasheet section 1.1. Every port budget counts from the controller's mean register clock arrival, because the macro's proc_clk is a sink of the same tree. The arrival of proc_dout at mem_dout is budgeted at 3.189 ns late and 1.140 ns early, the sums of the model bench's processor stages at ss and at ff (single-corner `signoff sim signoff/alyra.toml model` runs at commit c75c03c).
+The controller is taken through the kit's stock OpenROAD flow by `python3 -m alyra.bist_flow RUN_FOLDER`, with flow/alyra_bist.sdc at a 10 ns clock, at the slow and fast corners with 5% early and late derates. The outputs must meet the macro's worst setup (0.421 ns, proc_we) and hold (0.195 ns, proc_din) from datasheet section 1.1. Every port budget counts from the controller's mean register clock arrival, because the macro's proc_clk is a sink of the same tree. The arrival of proc_dout at mem_dout is budgeted at 3.346 ns late and 1.183 ns early, the sums of the model bench's processor stages (clock, decode, sense and output) at ss for a falling bit and at ff for a rising bit, with the control blocks' estimated wires in (the model bench's runs in a whole `signoff run` of the working tree before the commit that entered them, the same decks as datasheet section 9's run).
 
 The flow script prints the routing and antenna violations, the worst setup and hold slack over both corners, and the earliest and latest launch of the controller's outputs after their clock.
 

@@ -25,13 +25,13 @@ Every input register is clocked from one buffer on its port clock, with no gate.
 
 | Corner | proc_addr, proc_en setup / hold (ns) | proc_din setup / hold (ns) | proc_we setup / hold (ns) | dp_addr setup / hold (ns) | Kit register clock to pin (ns) |
 |---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | -0.020 / 0.129 | 0.087 / 0.034 | 0.236 / 0.136 | 0.043 / 0.090 | 0.233 |
-| ss, 1.08 V, -40 C | -0.012 / 0.208 | 0.136 / 0.044 | 0.414 / 0.204 | 0.069 / 0.129 | 0.379 |
-| ff, 1.32 V, -40 C | -0.024 / 0.088 | 0.039 / 0.021 | 0.168 / 0.079 | 0.018 / 0.062 | 0.154 |
-| sf, 1.08 V, -40 C | -0.017 / 0.180 | 0.111 / 0.056 | 0.325 / 0.173 | 0.045 / 0.112 | 0.302 |
-| fs, 1.08 V, 105 C | -0.037 / 0.155 | 0.112 / 0.019 | 0.304 / 0.150 | 0.047 / 0.089 | 0.298 |
+| tt, 1.2 V, 27 C | 0.000 / 0.087 | 0.003 / 0.113 | 0.242 / 0.074 | 0.000 / 0.102 | 0.232 |
+| ss, 1.08 V, -40 C | 0.027 / 0.169 | 0.009 / 0.195 | 0.421 / 0.142 | 0.005 / 0.185 | 0.380 |
+| ff, 1.32 V, -40 C | -0.004 / 0.061 | -0.002 / 0.074 | 0.194 / 0.047 | -0.004 / 0.076 | 0.154 |
+| sf, 1.08 V, -40 C | 0.024 / 0.126 | 0.005 / 0.136 | 0.308 / 0.110 | 0.023 / 0.140 | 0.301 |
+| fs, 1.08 V, 105 C | 0.004 / 0.114 | 0.008 / 0.155 | 0.333 / 0.101 | 0.004 / 0.130 | 0.297 |
 
-The last column is the clock to pin of a kit register (sg13g2_dfrbp_1 through a sg13g2_buf_1) on the same clock. It exceeds the worst hold at every corner, so a user's register on the port clock needs no hold buffer. The worst hold at ff is 0.088 ns.
+The last column is the clock to pin of a kit register (sg13g2_dfrbp_1 through a sg13g2_buf_1) on the same clock. It exceeds the worst hold at every corner, so a user's register on the port clock needs no hold buffer. The row input_hold_fast holds the worst hold at ff at both temperature ends, with every control net's estimated wire in (section 8): 0.076 ns at -40 C (dp_addr) and 0.074 ns at 105 C (dp_addr; proc_din 0.072, proc_addr 0.060, proc_we 0.060), against 0.1 ns. The proc_addr, proc_en and proc_we pins each pass a kit buffer before their register, which keeps the clock wire's delay out of their hold; the write-data registers (section 2) take proc_din through a select gate 0.25 um long for the same reason.
 
 ## 2. Operation
 
