@@ -13,11 +13,10 @@ import dataclasses
 import sys
 from pathlib import Path
 
+from .sequences import MASK, WORD_BITS
 from .waves import WaveError, logic_level, print_figures, read_wrdata, signal, value_at
 
-WORD_BITS = 12
 ADDRESS_BITS = 4
-MASK = (1 << WORD_BITS) - 1
 
 # -----------------------------------------------------------------------------
 # Cycle timing at the core's pins, from the cycle's start

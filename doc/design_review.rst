@@ -117,8 +117,10 @@ The table lists every finding with its status in this release.
        launched by a kit register on proc_clk is taken one cycle late.
      - serious
      - Every input register is clocked from the one buffered, ungated port
-       clock. The data registers are scan registers whose D is their own Q,
-       with proc_din on the scan input selected by the write enable.
+       clock. The data registers, first kit scan registers whose D was their
+       own Q, are now the project's own register with a load select in front
+       (xschem/alyra_data_register.sch), which takes proc_din while the
+       write enable is high and keeps its Q otherwise.
      - kit_inputs bench (8 cycles, every input launched by a kit register
        on its port clock), row kit_register_inputs at ff and ss: 0 of 132
        bits wrong, against 66 with the earlier control block at ff.
@@ -165,9 +167,10 @@ The table lists every finding with its status in this release.
        in the processor sense bench, and a start-up set by .ic on nodes
        inside kit cells.
      - minor
-     - 10.8 fF of estimated wire on capture, pre_d_b, pre_p_b, read and
-       write until the macro is drawn, 0.15 um access gates, and a start-up
-       that holds done high through a switch for 0.5 ns.
+     - An estimated wire on every control net (case 30), in place of the
+       first 10.8 fF lumps on capture, pre_d_b, pre_p_b, read and write;
+       0.15 um access gates; and a start-up that holds done high for 0.5 ns
+       through kit tristate drivers (case 33).
      - every macro bench; sense_proc and control_dp block benches;
        tests/test_periphery.py holds the block benches' wire loads equal to
        the macro's.

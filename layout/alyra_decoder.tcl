@@ -168,21 +168,12 @@ proc gy_stack {y} {
     return [expr {$oy + $sy * $y}]
 }
 
-# via1 from a track onto a Metal1 line in the current row; returns the
-# track's x in the current slice frame
-proc tap_track {name y} {
+# a via from a track onto a line in the current row, via1_at onto Metal1 or
+# via2_at onto Metal3; returns the track's x in the current slice frame
+proc tap_track {name y {via via1_at}} {
     global track_x ox
     set x [expr {[dict get $track_x $name] - $ox}]
-    via1_at $x $y
-    touch $name $y
-    return $x
-}
-
-# via2 from a Metal3 line onto a track in the current row
-proc tap_track_m3 {name y} {
-    global track_x ox
-    set x [expr {[dict get $track_x $name] - $ox}]
-    via2_at $x $y
+    $via $x $y
     touch $name $y
     return $x
 }
@@ -342,7 +333,7 @@ proc predecoder_row {row first second k output} {
     set x5 [gate_slice [list [list $top 1.14] [list $bottom 1.58]] 0.6 0.6 0.3 0.6]
     set yo 0.90
     stack_via $x5 $yo
-    m3_line $yo [tap_track_m3 $output $yo] $x5
+    m3_line $yo [tap_track $output $yo via2_at] $x5
 }
 
 # Address inverters, two a row. Each gate reaches a contact over its supply
@@ -371,8 +362,8 @@ proc inverter_row {row pairs} {
         r metal1 [expr {$xo - 0.15}] 0.32 [expr {$xo + 0.15}] 2.79
         stack_via $xs $yin
         stack_via $xo $yout
-        m3_line $yin [tap_track_m3 $net $yin] $xs
-        m3_line $yout [tap_track_m3 "${net}_b" $yout] $xo
+        m3_line $yin [tap_track $net $yin via2_at] $xs
+        m3_line $yout [tap_track "${net}_b" $yout via2_at] $xo
         set u [expr {$u + 1.60}]
     }
 }
@@ -414,7 +405,7 @@ proc draw_stack {cell band prefix turn} {
     set jog 0.40
     row_frame -1
     slice_at 0
-    m3_line $jog [tap_track_m3 enable $jog] $riser
+    m3_line $jog [tap_track enable $jog via2_at] $riser
     via2_at $riser $jog
     r metal2 [expr {$riser - 0.10}] [expr {$jog - 0.15}] [expr {$riser + 0.10}] [expr {10 * $pitch + 0.15}]
 

@@ -279,3 +279,30 @@ proc inverter {yb xg dir wn wp ntap} {
     via 2.08 $rail
     return [list $xp $yp [expr {$rail + 0.45}] $pc]
 }
+
+# rbl precharge above a column's top row, at the pitch of the bit column: the
+# bit column and the replica column draw the same one. Its gate band runs the
+# column's width w, and pre_d_b is pinned at the left edge. The well keeps
+# 0.31 um from the top row's rbl contact (NW.d) and touches the array's well,
+# which ends on the same edge.
+proc rbl_precharge {top w} {
+    set yb [expr {$top + 0.92}]
+    set yg [expr {$top + 1.36}]
+    set yt [expr {$top + 1.80}]
+    rect nwell 3.89 [expr {$top + 0.46}] 5.30 [expr {$yt + 0.46}]
+    rect pdiff 4.69 [expr {$yb - 0.15}] 4.99 [expr {$yb + 0.15}]
+    rect pdiff 4.69 [expr {$yt - 0.15}] 4.99 [expr {$yt + 0.15}]
+    rect pdiff 4.765 [expr {$yb + 0.15}] 4.915 [expr {$yt - 0.15}]
+    rect nsd 4.13 [expr {$yt - 0.21}] 4.43 [expr {$yt + 0.21}]
+    hgate $yg 0.13 4.31 5.095
+    pcon 4.46 $yg
+    band $yg 0 $w
+    rect metal1 4.66 [expr {$yb - 0.13}] 5.02 [expr {$yb + 0.13}]
+    band $yt 1.93 4.97
+    cut pdc 4.84 $yb
+    cut pdc 4.84 $yt
+    cut nsc 4.28 $yt
+    via 4.84 $yb
+    via 2.08 $yt
+    pin pre_d_b metal1 0 [expr {$yg - 0.13}] 0.26 [expr {$yg + 0.13}]
+}

@@ -72,7 +72,9 @@ def table(found):
     total = sum(found.values())
     lines = ["| Block | Cells and lines | fJ a cycle | Share |", "|---|---|---|---|"]
     for key, block, what in ROWS:
-        lines.append(f"| {block} | {what} | {found[key]:.0f} | {100 * found[key] / total:.1f}% |")
+        # + 0.0 turns a rounded -0 into 0
+        energy, share = round(found[key]) + 0.0, round(100 * found[key] / total, 1) + 0.0
+        lines.append(f"| {block} | {what} | {energy:.0f} | {share:.1f}% |")
     lines.append(f"| total | | {total:.0f} | 100% |")
     return "\n".join(lines)
 

@@ -65,7 +65,7 @@ Two commands do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, draws the column and the word-line driver stacks, extracts the column, writes every netlist, then runs the whole-array pattern at the typical corner |
+| `make` | installs the Python packages, draws the column, the word-line driver stacks, the replica row and column and the array core, extracts the column, writes every netlist, then runs the whole-array pattern at the typical corner on the core's extraction |
 | `make test` | installs the Python packages, builds the layout and every netlist, runs the rule script and the Python and model tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 `.ci/run` checks the tools, installs the Python packages in requirements.txt and runs `make test`. `make crossings` reruns the block benches at the corner crossings and rewrites doc/crossings.md (about 20 minutes on two cores). `make sweep` reruns the cell sizing sweep of doc/cell_sizing.md (about 6 minutes on two cores), and `make stimulus` rewrites the macro benches' input sources from alyra/sequences.py. `make record PARAMS=FILE` runs the model's 100,000-cycle record on a model bench's alyra_params.svh, `make curves` and `make butterfly` redraw the datasheet's access curves and butterfly, and `make bist` and `make bist-flow` run the self-test bench and flow outside signoff.
@@ -77,8 +77,8 @@ The sources are arranged as below.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics, and the project's MOS symbols that carry junction areas |
-| spice/ | the levels above the leaves: the two word-line driver stacks, column, both control blocks and the top cell alyra |
-| layout/ | the Magic Tcl scripts that draw the bit cell, the bit column and the two word-line driver stacks, and their shared drawing procedures |
+| spice/ | the levels above the leaves: the two word-line driver stacks, the replica row and column, the column, the array core, both control blocks, the estimated routes between them and the core, and the top cell alyra |
+| layout/ | the Magic Tcl scripts that draw the bit cell, the bit column, the two word-line driver stacks, the replica row and column and the array core, and their shared drawing procedures |
 | model/ | the timed real-number SystemVerilog model |
 | rtl/ | the March C- self-test controller |
 | flow/ | the controller's OpenROAD flow configuration and constraints |

@@ -1,6 +1,6 @@
 # ALYRA datasheet
 
-ALYRA is a 16-word by 12-bit dual-port register file for IHP SG13G2 at 1.2 V, with a read-write port for the management processor and a read-only port for the lane datapath. The bit column is drawn in Magic and every whole-array bench simulates its extraction. The bit cell's margins and leakage come from the cell's own extraction. The control blocks, row decoders and replica column are schematics, and the five control lines that cross the columns (capture, pre_d_b, pre_p_b, read and write) carry 10.8 fF each of estimated wire for their undrawn route from the control blocks, beside the wiring that each column's extraction holds. A timed real-number SystemVerilog model (model/alyra.sv) composes stage delays and energies that the model bench measures on those blocks at each corner, and a March C- self-test controller (rtl/alyra_bist.sv) tests the array through the processor port. Every figure below says whether it comes from the model, a schematic or an extracted layout, and names the run that made it.
+ALYRA is a 16-word by 12-bit dual-port register file for IHP SG13G2 at 1.2 V, with a read-write port for the management processor and a read-only port for the lane datapath. Everything that is pitch-matched to the cells is drawn in Magic and tiled into one array core (section 8): twelve bit columns, the processor and datapath word-line driver stacks, and the replica row and column. Every whole-array bench simulates the core's flat extraction, each block bench its own leaf's extraction, and the bit cell's margins and leakage come from the cell's own extraction. The two control blocks are schematics of kit cells and the project's own write-data register. Every net between a control block and the core carries an estimated wire for its route in the floorplan of section 8 (spice/alyra_wires.spice), and every net that leaves a register or gate inside a control block carries one from the block's placement in rows of kit cells, each with its basis beside it. A timed real-number SystemVerilog model (model/alyra.sv) composes stage delays and energies that the model bench measures on those blocks at each corner, and a March C- self-test controller (rtl/alyra_bist.sv) tests the array through the processor port. Every figure below says whether it comes from the model, a schematic or an extracted layout, and names the run that made it.
 
 ## 1. Pins
 
@@ -35,9 +35,9 @@ The last column is the clock to pin of a kit register (sg13g2_dfrbp_1 through a 
 
 ## 2. Operation
 
-A processor cycle registers the address, enable, write enable and data. The data registers are scan registers whose D input is their own Q, with proc_din on the scan input, so the word is kept on reads and every register takes the same ungated clock. A replica register toggles on every edge and passes a replica predecoder, and the access window opens on its change, so no word line or write driver acts on the previous cycle's inputs. The window is set by a chain of five kit delay cells. A read opens the set-reset latch behind the two bitline sense inverters, and a write pulls bl or blb to ground. Two more delay cells turn precharge back on after the word line has fallen.
+A processor cycle registers the address, enable, write enable and data. The address, enable and write-enable pins each pass a kit buffer before their register, which keeps the clock wire's delay out of their hold (section 1.1). The data registers are the project's own (xschem/alyra_data_register.sch): a transmission-gate master-slave register with a load select in front and no reset, which selects its own Q while proc_we is low and proc_din while it is high, so the word is kept on reads and every register takes the same ungated clock. A replica register toggles on every edge and passes a replica predecoder, and the access window opens on its change, so no word line or write driver acts on the previous cycle's inputs. The window is set by a chain of five kit delay cells. A read opens the set-reset latch behind the two bitline sense inverters, and a write pulls bl or blb to ground. Two more delay cells, the longest of the kit's delay gates, turn precharge back on after the word line has fallen.
 
-A datapath cycle opens its window the same way and closes it when the replica read column trips. The replica bitline carries the extracted column's rbl load, which the build writes into the replica from the extraction, and is pulled down by a stack of six cell-size devices, which is at least 1.5 times as slow as a real read stack at -4 sigma. A two-stage buffer takes done from the replica's sense inverter. Capture loads the datapath output latches, and the latch is opaque at every other time, so dp_dout changes at most once per cycle.
+A datapath cycle opens its window the same way and closes it when the replica read column trips. The replica is drawn (section 8): its word line rwl_replica runs across a 17th row of dummy cells over the twelve columns, from a word-line driver of its own, to the replica column at the far end of the rwl lines from their drivers. The replica bitline runs over 16 dummy cells, so it carries a real column's rbl load, and is pulled down by a stack of six cell-size devices, which is at least 1.5 times as slow as a real read stack at -4 sigma. A two-stage buffer takes done from the replica's sense inverter. Capture loads the datapath output latches, and the latch is opaque at every other time, so dp_dout changes at most once per cycle.
 
 A datapath read of the row that the processor writes in the same cycle returns an undefined value in the bits that the write changes. Every other bit, the written word and the next read are correct. The processor window holds no state, and the datapath window holds one latch that recovers from either power-up state within one cycle.
 
@@ -103,7 +103,7 @@ The proc_timing bench hangs two slow cells on a column's bitlines, driven by the
 
 The 3 ns stretch of the datapath access is missed. The replica stack and its sense trip take 1.3 ns of the 3.6 ns at ss and -40 C, fixed by the replica margin, and three attempts on the rest of the path are recorded in doc/design_notes.md section 7.
 
-Every block's shortest bench was also run at eight crossings of the specification's process, supply and temperature ranges, outside CI, and meets every row there (doc/crossings.md).
+Every block's shortest bench was also run at eight crossings of the specification's process, supply and temperature ranges, outside CI, and met every row there (doc/crossings.md). That run was made at commit 6b5d4a6, before the driver stacks and the replica were drawn, the control wires added and the data registers replaced; it was not made again for this release, so its figures are those of the earlier blocks.
 
 ### 3.1 Figures at each corner
 
@@ -235,14 +235,28 @@ bist_sim runs its own stage runs at tt, writes the model's parameters from them,
 
 ## 8. Layout
 
-The bit column is drawn by layout/alyra_column.tcl under the kit's ordinary rules: 16 cells mirrored in pairs, the precharge of bl, blb and rbl, the write driver, both sense paths, and substrate and well ties. The cell is its own subcell, 6.0 um wide. signoff/alyra_column.toml judges it with the kit's DRC and LVS decks and runs the column bench on its extraction at tt, ss and ff, and `make rules` measures the latch-up tie distance (LU.b) and the wide-line spacing rules on it. The table gives the column's figures from the build of the `signoff run` of section 9: its area from signoff's figures, the tie distance from `make rules` (alyra/rules.py) and the rbl load from the column's extraction (alyra/replica_load.py). The figure below the table is drawn by `python3 scripts/plot_layout.py` from the built GDS.
+Everything that is pitch-matched to the cells is drawn in Magic under the kit's ordinary rules and tiled into one array core, alyra_array. Each part is a leaf of its own, drawn by a short script: layout/alyra_column.tcl draws the bit column (16 cells mirrored in pairs, the precharge of bl, blb and rbl, the write driver and both sense paths); layout/alyra_decoder.tcl draws the processor and datapath word-line driver stacks (16 alyra_wordline_driver at the 3.14 um row pitch, mirrored in pairs, with their two predecoders); layout/alyra_replica.tcl draws the replica row (a 17th row of dummy cells across the twelve columns, with no bitline contact and storage tied so that the lower read device is on, and its own rwl_replica driver) and the replica column (the replica rbl over 16 dummy cells with their stacks off, the six-device weak stack where the replica row ends, the precharge and the sense inverter with the done buffer). layout/alyra_array.tcl places them: the processor stack on the left, then the replica column, columns 0 to 11 and the datapath stack on the right, with the replica row on top, so that the replica column sits at the far end of the rwl lines from their drivers; it adds only the straps that join the leaves' supply bands. Its pins face the control blocks, the processor control below the core and the datapath control above it, which is the floorplan that the estimated wires of spice/alyra_wires.spice and of both control blocks take their lengths from. Every leaf carries its own substrate and well ties, and layout/alyra_draw.tcl holds the procedures that the scripts share.
+
+signoff/alyra_array.toml judges every leaf and the core with the kit's DRC and LVS decks and extracts them, and runs the array bench on the core's flat extraction at tt, ss and ff: driven at its pins through kit buffers, the core writes and reads distinct words in rows 0 and 15 on both ports, with a datapath read during a processor write of the same row (row array_function, 0 of 90 bits wrong at each corner). signoff/alyra_column.toml judges the column alone. signoff/alyra.toml lists alyra_array with its layout, so every whole-array bench (pattern, access, power, standby, kit_inputs and the model's reference) simulates the core's flat extraction, while the block benches simulate their own leaf's extraction. `make rules` measures the latch-up tie distance (LU.b) and the wide-line spacing rules on every drawn leaf and on the core.
+
+The table gives the figures from the build of the `signoff run` of section 9: areas from signoff's figures, the tie distance from `make rules` (alyra/rules.py) and the wiring from the core's extraction.
 
 | Item | Value |
 |---|---|
-| column area | 457.6 um² |
-| area per bit | 28.6 um² |
-| farthest N+ point from a substrate tie (LU.b, at most 20 um) | 14.8 um |
-| rbl load, extracted | 12.1 fF |
+| array core alyra_array, 110.12 um by 116.58 um | 12,838 um² |
+| core area per bit (192 bits) | 66.9 um² |
+| bit column alyra_column, 16 cells | 457.6 um² |
+| area per bit of the column alone | 28.6 um² |
+| processor or datapath word-line driver stack | 1,004.2 um² each |
+| replica row, 12 dummies and its driver | 392.7 um² |
+| replica column | 401.4 um² |
+| farthest N+ point from a substrate tie, whole core (LU.b, at most 20 um) | 14.8 um |
+| wiring of a real rwl across the core, extracted | 30.2 fF |
+| wiring of rwl_replica across the replica row, extracted | 25.3 fF |
+
+The core is about 2.3 times the area of its twelve columns alone: the two driver stacks take 16% of it, and the replica row and column 6%. The figures below are drawn by `python3 scripts/plot_layout.py column|array` from the built GDS.
+
+![Array core](array_layout.png)
 
 ![Bit column](column_layout.png)
 

@@ -119,3 +119,7 @@ With the fourth cut and the shorter stack wiring of section 12 the stretch is me
 2. The replica column's done-buffer vdd rail lay 0.10 um from column 0's clocked-inverter vss band at their shared edge (M1.b), although each leaf is clean alone. The rail now stops 0.30 um short of the replica column's right edge.
 3. Metal1 band extensions ended 0.13 um past their via centres, which left 0.035 um of end cover (V1.c1). They end 0.15 um past.
 4. In the core's extraction a real rwl carries 30.2 fF of wiring and rwl_replica 25.3 fF, mostly the 3.9 fF that a real rwl has to its neighbouring rwl and the 7.7 um run across the gap beside the replica driver. replica_margin runs on the leaves' own extractions and does not see this; the replica bench prints the arrival of both lines.
+5. With alyra_array listed in signoff/alyra.toml, the whole-array benches simulate the core's flat extraction (2,701 devices and 9,276 capacitors, against 10,089 capacitors in the leaves' own extractions together). One pattern cycle costs the same on it: the pattern deck at tt cut to its first 12 cycles took 352.9 CPU-seconds on the leaves' extractions (commit b1ab889) and 351.7 on the flat core, run side by side while a `.ci/run` shared the machine, about 29 s a cycle. Dropping the flat core's 4,073 capacitors under 0.01 fF, 15.9 fF in all, saved 1.3% (347.0 s) in the same runs, so no threshold is applied and the core is simulated as Magic extracts it.
+6. In the first whole run with the core, precharge_after_wordline failed at ss with -0.023 ns against its 0.01 ns (order bench), where the release run had 0.053 ns: the drawn decoder stacks' extraction and the estimated wires made the processor word lines fall later, while the precharge tap, set from the replica register by two delay cells, did not move. The tap's second cell is now sg13g2_dlygate4sd3_1 in place of sg13g2_dlygate4sd2_1, and the row gives 0.172 ns at ss (`signoff sim signoff/alyra.toml order --corner ss`). Precharge still has more than half of the 10 ns cycle.
+7. In the same run the setup_hold bench stopped at sf: proc_we failed its setup at the safe end of the bracket. The probe's write-data register, which has no reset, sat at 0.57 V after the operating point, between levels, so its first edge could not be judged. The probes now start each write-data register low through .ic, and sf gives 0.308 ns of setup and 0.110 ns of hold on proc_we (`signoff sim signoff/alyra.toml setup_hold --corner sf`).
+8. The clean-clone `.ci/run` of commit c1b44cc, run on six cores while three 12-cycle pattern decks and a second `.ci/run` on two cores shared the machine, stopped two of the three control_dp runs at their 5-minute wall-clock time-out. The kit tristate start drivers had taken its longest run from 1.1 to 4.1 minutes in the run before, and several benches' time-outs had fallen under 2.4 times their longest run. The time-outs of pattern, access, power, control_dp, proc_timing, kit_inputs and model are now 2.4 times the longest run of that earlier whole run, which had eight to ten runs at once on eight cores, rounded up.
