@@ -30,7 +30,7 @@ PARAMS = "alyra_params.svh"
 # sg13g2_dfrbp_1 through sg13g2_buf_1 at tt (datasheet section 1.1). The bench
 # launches the controller's outputs this late, and the flow script reports the
 # routed launch beside it.
-KIT_CLOCK_TO_OUTPUT_NS = 0.233
+KIT_CLOCK_TO_OUTPUT_NS = 0.231
 
 # Edges from the one that samples start to the first with done high.
 RUN_CYCLES = 162

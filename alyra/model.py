@@ -35,10 +35,10 @@ MODEL = ROOT / "model" / "alyra.sv"
 # Setup and hold in ns, the worst of the five corners in the datasheet's
 # section 1.1. proc_en is registered like an address bit.
 SETUP_HOLD = {
-    "SETUP_PROC_ADDR_NS":  0.027, "HOLD_PROC_ADDR_NS": 0.169,
-    "SETUP_PROC_DIN_NS":   0.009, "HOLD_PROC_DIN_NS":  0.195,
-    "SETUP_PROC_WE_NS":    0.421, "HOLD_PROC_WE_NS":   0.142,
-    "SETUP_DP_ADDR_NS":    0.023, "HOLD_DP_ADDR_NS":   0.185,
+    "SETUP_PROC_ADDR_NS":  0.027, "HOLD_PROC_ADDR_NS": 0.168,
+    "SETUP_PROC_DIN_NS":   0.010, "HOLD_PROC_DIN_NS":  0.194,
+    "SETUP_PROC_WE_NS":    0.422, "HOLD_PROC_WE_NS":   0.141,
+    "SETUP_DP_ADDR_NS":    0.022, "HOLD_DP_ADDR_NS":   0.185,
 }
 
 # -----------------------------------------------------------------------------

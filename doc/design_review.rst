@@ -309,15 +309,22 @@ The table lists every finding with its status in this release.
        the wires and input buffers, 0.399 mW with the drawn stacks and
        replica. Kit registers without Q_N, buf_2 line drivers where the order
        rows allow, shorter stack wiring, and the project's own data registers
-       bring it under the 0.36 mW stretch. The model's supply power
-       (model_power) follows.
+       bring it under the 0.36 mW stretch: 0.334 mW on the drawn core in the
+       run of doc/datasheet.md section 9. The model's supply power
+       (model_power, 0.334 mW) follows.
      - power bench, rows power and power_margin; model_power; the energy
        table of doc/datasheet.md section 5 (model_power's metered cells,
        scripts/energy_table.py).
    * - 36. The CI budget could not close with the drawn core and the
        variant.
      - serious
-     - The replica and stacks are leaves of their own, so their block benches
-       simulate only their own extraction. The variant is not built.
-     - user and system time of ``.ci/run`` on a clean clone, recorded in
-       doc/datasheet.md section 9.
+     - Not closed. The replica and stacks are leaves of their own, so their
+       block benches simulate only their own extraction, and the variant is
+       not built. The flat core costs no more per pattern cycle than the
+       leaves' extractions, and a coupling threshold saved 1.3%, so none is
+       applied. The clean-clone ``.ci/run`` of commit 1709f0a took 323
+       core-minutes against 200 (52 minutes on 8 cores); ci_budget stands in
+       signoff/pending with the moves tried.
+     - user and system time of ``.ci/run`` on a clean clone and the 12-cycle
+       pattern decks side by side, recorded in doc/datasheet.md section 9 and
+       doc/design_notes.md section 14, items 5 and 9.

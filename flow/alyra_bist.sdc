@@ -13,15 +13,15 @@ current_design alyra_bist
 # period.
 
 set clk_period           10.0
-set macro_setup_ns       0.421
-set macro_hold_ns        0.195
+set macro_setup_ns       0.422
+set macro_hold_ns        0.194
 set start_launch_max_ns  2.0
 set output_load_pf       0.010
 
 # The macro's proc_clk to proc_dout, the sum of the model bench's processor
 # stages at ss (late, a falling bit) and at ff (early, a rising bit)
 set dout_launch_max_ns   3.346
-set dout_launch_min_ns   1.183
+set dout_launch_min_ns   1.180
 
 # -----------------------------------------------------------------------------
 # Clock

@@ -23,24 +23,7 @@ set top [expr {16 * $h}]
 load alyra_column
 
 # odd rows upside down, so that each pair shares its top-edge contacts
-for {set row 0} {$row < 16} {incr row} {
-    if {$row % 2 == 0} {
-        set base [expr {$row * $h}]
-        getcell alyra_cell child 0 0 parent 0um ${base}um
-        set wl [expr {$base + 0.88}]
-        set rwl [expr {$base + 0.44}]
-    } else {
-        set base [expr {($row + 1) * $h}]
-        getcell alyra_cell v child 0 0 parent 0um ${base}um
-        set wl [expr {$base - 0.88}]
-        set rwl [expr {$base - 0.44}]
-    }
-    identify xcell$row
-    band $wl 0 0.26
-    band $rwl 0 0.26
-    pin wl$row metal1 0 [expr {$wl - 0.13}] 0.26 [expr {$wl + 0.13}]
-    pin rwl$row metal1 0 [expr {$rwl - 0.13}] 0.26 [expr {$rwl + 0.13}]
-}
+cell_rows alyra_cell $h
 
 # -----------------------------------------------------------------------------
 # Bitline precharge and equaliser

@@ -306,3 +306,27 @@ proc rbl_precharge {top w} {
     via 2.08 $yt
     pin pre_d_b metal1 0 [expr {$yg - 0.13}] 0.26 [expr {$yg + 0.13}]
 }
+
+# 16 rows of a cell of height h, odd rows upside down so that each pair shares
+# its top-edge contacts, each named xcellROW, with its wl and rwl pinned at the
+# left edge on Metal1
+proc cell_rows {cell h} {
+    for {set row 0} {$row < 16} {incr row} {
+        if {$row % 2 == 0} {
+            set base [expr {$row * $h}]
+            getcell $cell child 0 0 parent 0um ${base}um
+            set wl [expr {$base + 0.88}]
+            set rwl [expr {$base + 0.44}]
+        } else {
+            set base [expr {($row + 1) * $h}]
+            getcell $cell v child 0 0 parent 0um ${base}um
+            set wl [expr {$base - 0.88}]
+            set rwl [expr {$base - 0.44}]
+        }
+        identify xcell$row
+        band $wl 0 0.26
+        band $rwl 0 0.26
+        pin wl$row metal1 0 [expr {$wl - 0.13}] 0.26 [expr {$wl + 0.13}]
+        pin rwl$row metal1 0 [expr {$rwl - 0.13}] 0.26 [expr {$rwl + 0.13}]
+    }
+}

@@ -34,24 +34,7 @@ gds write alyra_dummy_column
 
 load alyra_replica_column
 
-for {set row 0} {$row < 16} {incr row} {
-    if {$row % 2 == 0} {
-        set base [expr {$row * $h}]
-        getcell alyra_dummy_column child 0 0 parent 0um ${base}um
-        set wl [expr {$base + 0.88}]
-        set rwl [expr {$base + 0.44}]
-    } else {
-        set base [expr {($row + 1) * $h}]
-        getcell alyra_dummy_column v child 0 0 parent 0um ${base}um
-        set wl [expr {$base - 0.88}]
-        set rwl [expr {$base - 0.44}]
-    }
-    identify xcell$row
-    band $wl 0 0.26
-    band $rwl 0 0.26
-    pin wl$row metal1 0 [expr {$wl - 0.13}] 0.26 [expr {$wl + 0.13}]
-    pin rwl$row metal1 0 [expr {$rwl - 0.13}] 0.26 [expr {$rwl + 0.13}]
-}
+cell_rows alyra_dummy_column $h
 
 # -----------------------------------------------------------------------------
 # Replica column: rbl precharge, as in the column

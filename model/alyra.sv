@@ -29,12 +29,12 @@ module alyra #(
     // Setup and hold: the datasheet's worst figure over its five corners
     // (datasheet section 1.1), not a run's.
     parameter real SETUP_PROC_ADDR_NS    = 0.027,  // proc_addr and proc_en against proc_clk
-    parameter real HOLD_PROC_ADDR_NS     = 0.169,
-    parameter real SETUP_PROC_DIN_NS     = 0.009,  // proc_din against proc_clk
-    parameter real HOLD_PROC_DIN_NS      = 0.195,
-    parameter real SETUP_PROC_WE_NS      = 0.421,  // proc_we against proc_clk
-    parameter real HOLD_PROC_WE_NS       = 0.142,
-    parameter real SETUP_DP_ADDR_NS      = 0.023,  // dp_addr against dp_clk
+    parameter real HOLD_PROC_ADDR_NS     = 0.168,
+    parameter real SETUP_PROC_DIN_NS     = 0.010,  // proc_din against proc_clk
+    parameter real HOLD_PROC_DIN_NS      = 0.194,
+    parameter real SETUP_PROC_WE_NS      = 0.422,  // proc_we against proc_clk
+    parameter real HOLD_PROC_WE_NS       = 0.141,
+    parameter real SETUP_DP_ADDR_NS      = 0.022,  // dp_addr against dp_clk
     parameter real HOLD_DP_ADDR_NS       = 0.185,
     // Energy and leakage (placeholders, as above)
     parameter real E_PROC_WRITE_PJ       = 1.6,    // one processor write cycle

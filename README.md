@@ -32,30 +32,30 @@ ALYRA is a 16-word by 12-bit dual-port register file for IHP SG13G2 at 1.2 V. It
 
 ## 2. Results
 
-The table below lists every row of the specification with its figure in this release. Each figure comes from the `signoff run` of `.ci/run` on a clean clone of commit c4aee92 and names its bench and netlist: the extracted column in every whole-array bench, the extracted cell for its margins and leakage, schematics for the control blocks, decoders and replica, and the model where the row is the model's.
+The table below lists every row of the specification with its figure in this release. Each figure comes from the `signoff run` of `.ci/run` on a clean clone of commit 1709f0a and names its bench and netlist: the flat extraction of the drawn array core (twelve columns, both word-line driver stacks, the replica row and column) in every whole-array bench, the extracted cell for its margins and leakage, schematics for the two control blocks with an estimated wire on every control net, and the model where the row is the model's.
 
 | Row | Limit | Figure | Bench, netlist |
 |---|---|---|---|
-| Datapath access, ss, 1.08 V, -40 and 105 C | at most 5 ns | 3.62 ns at -40 C, 3.48 ns at 105 C | access, extracted column |
+| Datapath access, ss, 1.08 V, -40 and 105 C | at most 5 ns | 4.05 ns at -40 C, 3.90 ns at 105 C | access, drawn core |
 | Processor read margin with rwl open, mean - 3 sigma, 1.08 V, -40 and 105 C | at least 60 mV | 105.7 mV, worst at ff and 105 C | read_margin, 30 samples at every corner, extracted cell |
 | Write margin, mean - 3 sigma, 1.08 V, -40 C | at least 100 mV | 275.1 mV, worst at ss | write_margin, 30 samples at every corner, extracted cell |
-| Whole-array pattern with collisions, 100 MHz | 0 bit errors | 0 bit errors of 1,308 checked at tt, ss, ff, sf and fs, with partial overwrites by distinct words | pattern, every corner, extracted column |
+| Whole-array pattern with collisions, 100 MHz | 0 bit errors | 0 bit errors of 1,308 checked at tt, ss, ff, sf and fs, with partial overwrites by distinct words | pattern, every corner, drawn core |
 | Leakage per bit, ff, 1.32 V, 105 C | at most 5 nA | 4.35 nA, every cell at 1 (the worse state) | leakage, extracted cell |
-| Supply power, tt, 1.2 V, 27 C, 100 MHz | at most 0.4 mW | 0.373 mW, with toggling data on written rows | power, extracted column |
-| Stretch: whole-macro standby current per bit, ff, 1.32 V, 105 C (printed beside leakage) | at most 5 nA | 19.4 nA per bit, missed; most of it is the kit registers, gates and word-line drivers | standby, extracted column |
-| Model datapath access against the extracted transistors, every corner | within 10% | 0.96% (sf) | model, stage runs and a whole-macro reference, extracted column |
-| Model supply power, tt (printed beside power) | at most 0.4 mW | 0.376 mW | model_power, model |
+| Supply power, tt, 1.2 V, 27 C, 100 MHz | at most 0.4 mW | 0.334 mW, with toggling data on written rows; the project's 0.36 mW stretch is met | power, drawn core |
+| Stretch: whole-macro standby current per bit, ff, 1.32 V, 105 C (printed beside leakage) | at most 5 nA | 17.0 nA per bit, missed; most of it is the kit registers, gates and word-line drivers | standby, drawn core |
+| Model datapath access against the extracted transistors, every corner | within 10% | 2.05% (ss) | model, stage runs on the extracted leaves and a whole-macro reference on the drawn core |
+| Model supply power, tt (printed beside power) | at most 0.4 mW | 0.334 mW | model_power, model |
 | Model leakage per bit, ff, 1.32 V, 105 C (printed beside leakage) | at most 5 nA | 4.35 nA | model_power, model |
 | March C- controller against the model, failures | 0 | 0, with all ten planted array faults caught | bist_sim, model at tt |
 | Controller outputs unknown after reset | 0 | 0 | bist_sim, Icarus |
 | Controller routing and antenna violations | 0 | 0 | bist_flow, OpenROAD flow |
-| Controller worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 5.653 ns setup, 0.047 ns hold | bist_flow, OpenROAD flow |
-| Stretch: pattern at 0.96 V, ss, 0 C | 0 bit errors | 0 of 1,308 bits wrong, met | pattern, extracted column |
-| Stretch: datapath access | at most 3 ns | 3.62 ns, missed after three recorded attempts | access, extracted column |
+| Controller worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 5.499 ns setup, 0.057 ns hold | bist_flow, OpenROAD flow (single-bench run of the final tree, doc/datasheet.md section 7) |
+| Stretch: pattern at 0.96 V, ss, 0 C | 0 bit errors | 0 of 1,308 bits wrong, met | pattern, drawn core |
+| Stretch: datapath access | at most 3 ns | 4.05 ns, missed after three recorded attempts | access, drawn core |
 
-The project adds rows of its own, all met at every corner of their benches: setup and hold of every input below a kit register's clock to pin (worst hold 0.088 ns at ff), 0 bit errors with every input launched by a kit register at ff and ss, the control order (decoder and order), a -4 sigma cell writing and reading within the processor windows (proc_timing), a replica at least 1.5 times slower than a -4 sigma read stack on the extracted rbl (replica), and the datapath control's recovery from every power-up state, with its rbl precharge off before the read word lines rise (control_dp). The drawn column is DRC and LVS clean and passes its own bench at tt, ss and ff (signoff/alyra_column.toml). Every block also meets its rows at eight crossings of the supply, temperature and process ranges (doc/crossings.md, outside CI).
+The drawn core alyra_array is 110.12 um by 116.58 um, 12,838 um² or 66.9 um² a bit (signoff's figures), DRC and LVS clean, and writes and reads distinct words in its first and last rows on both ports, with a same-row collision, on its own extraction at tt, ss and ff (signoff/alyra_array.toml, row array_function). The project adds rows of its own, all met at every corner of their benches: setup and hold of every input below a kit register's clock to pin, with the control wires in (worst hold at ff 0.076 ns at -40 C and 0.072 ns at 105 C, against 0.1 ns), 0 bit errors with every input launched by a kit register at ff and ss, the control order (decoder and order), a -4 sigma cell writing and reading within the processor windows (proc_timing), a replica at least 1.5 times slower than a -4 sigma read stack on the extracted rbl (replica, on the drawn replica leaves), the datapath control's recovery from every power-up state, with its rbl precharge off before the read word lines rise (control_dp), and a 0.36 mW power stretch beside the power row. The drawn column passes its own bench at tt, ss and ff (signoff/alyra_column.toml). The block benches were also run at eight crossings of the supply, temperature and process ranges on the earlier blocks, before the core was drawn (doc/crossings.md, outside CI).
 
-Five planted faults run in CI, each a patch applied to a copy: a slip in the drawing script (caught by the kit's DRC), the processor precharge turned back on from the window end instead of its later tap (precharge_after_wordline), a net label that shorts two devices out of the replica's weak stack, which moves the model's replica stage (replica_margin), the datapath precharge turned off from the first window tap instead of the pending read, which slows the same stage from the control side (dp_precharge_off_first), and a March element that counts up instead of down (bist_bench). signoff/pending holds the 3 ns access stretch and the whole-macro standby stretch with their best figures, and a tool row: the kit's KLayout deck does not check a wide line's space against a wide neighbour, so the project's rule script (alyra/rules.py, run by `make test`) stands in for it. The datasheet (doc/datasheet.md) gives the pins with setup and hold, the collisions, every row at each corner, the timing of each port, energy and leakage, the model, the self-test controller, the layout and the run times.
+Six planted faults run in CI, each a patch applied to a copy: a slip in the bit cell's drawing (caught by the kit's DRC), a word-line driver stack's enable line drawn too low (DRC), a via dropped from the replica column's weak stack (LVS), the processor precharge turned back on from the window end instead of its later tap (precharge_after_wordline), the datapath precharge turned off from the first window tap instead of the pending read, which leaves the rbl precharge on as the read word lines rise and makes the replica's done late (dp_precharge_off_first on the control_dp bench), and a March element that counts up instead of down (bist_bench). signoff/pending holds the 3 ns access stretch and the whole-macro standby stretch with their best figures, the CI budget (323 core-minutes against 200, with the moves tried) and a tool row: the kit's KLayout deck does not check a wide line's space against a wide neighbour, so the project's rule script (alyra/rules.py, run by `make test`) stands in for it. The datasheet (doc/datasheet.md) gives the pins with setup and hold, the collisions, every row at each corner, the timing of each port, energy and leakage with the energy of every block and line, the model, the self-test controller, the layout and the run times.
 
 ## 3. Building and testing
 

@@ -48,13 +48,13 @@ A run therefore takes 162 cycles, which is 1.62 us at 100 MHz. A start that is s
 
 ## 3. Timing
 
-The controller is taken through the kit's stock OpenROAD flow by `python3 -m alyra.bist_flow RUN_FOLDER`, with flow/alyra_bist.sdc at a 10 ns clock, at the slow and fast corners with 5% early and late derates. The outputs must meet the macro's worst setup (0.421 ns, proc_we) and hold (0.195 ns, proc_din) from datasheet section 1.1. Every port budget counts from the controller's mean register clock arrival, because the macro's proc_clk is a sink of the same tree. The arrival of proc_dout at mem_dout is budgeted at 3.346 ns late and 1.183 ns early, the sums of the model bench's processor stages (clock, decode, sense and output) at ss for a falling bit and at ff for a rising bit, with the control blocks' estimated wires in (the model bench's runs in a whole `signoff run` of the working tree before the commit that entered them, the same decks as datasheet section 9's run).
+The controller is taken through the kit's stock OpenROAD flow by `python3 -m alyra.bist_flow RUN_FOLDER`, with flow/alyra_bist.sdc at a 10 ns clock, at the slow and fast corners with 5% early and late derates. The outputs must meet the macro's worst setup (0.422 ns, proc_we) and hold (0.194 ns, proc_din) from datasheet section 1.1. Every port budget counts from the controller's mean register clock arrival, because the macro's proc_clk is a sink of the same tree. The arrival of proc_dout at mem_dout is budgeted at 3.346 ns late and 1.180 ns early, the sums of the model bench's processor stages (clock, decode, sense and output) at ss for a falling bit and at ff for a rising bit, with the control blocks' estimated wires in (the model bench's runs in the `signoff run` of datasheet section 9, commit 1709f0a).
 
 The flow script prints the routing and antenna violations, the worst setup and hold slack over both corners, and the earliest and latest launch of the controller's outputs after their clock.
 
 ## 4. Verification
 
-The testbench benches/bist/alyra_bist_tb.sv runs the controller against the timed model in Icarus. The controller's outputs reach the model 0.233 ns after each edge, the clock to pin of a kit register at tt (datasheet section 1.1), so the model's setup and hold checks see the launch of silicon. `python3 -m alyra.bist FOLDER` compiles the testbench with FOLDER/alyra_params.svh, runs each case below from reset, and prints failures (good-macro runs that fail plus faults not caught) and unknown_outputs (output bits found X or Z while reset is held and at every clock cycle after it).
+The testbench benches/bist/alyra_bist_tb.sv runs the controller against the timed model in Icarus. The controller's outputs reach the model 0.231 ns after each edge, the clock to pin of a kit register at tt (datasheet section 1.1), so the model's setup and hold checks see the launch of silicon. `python3 -m alyra.bist FOLDER` compiles the testbench with FOLDER/alyra_params.svh, runs each case below from reset, and prints failures (good-macro runs that fail plus faults not caught) and unknown_outputs (output bits found X or Z while reset is held and at every clock cycle after it).
 
 Every fault is planted in the model's array from the testbench, and each fault case ends with a second run without the fault, which must pass. The cases are listed in the table below.
 

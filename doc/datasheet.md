@@ -25,13 +25,13 @@ Every input register is clocked from one buffer on its port clock, with no gate.
 
 | Corner | proc_addr, proc_en setup / hold (ns) | proc_din setup / hold (ns) | proc_we setup / hold (ns) | dp_addr setup / hold (ns) | Kit register clock to pin (ns) |
 |---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.000 / 0.087 | 0.003 / 0.113 | 0.242 / 0.074 | 0.000 / 0.102 | 0.232 |
-| ss, 1.08 V, -40 C | 0.027 / 0.169 | 0.009 / 0.195 | 0.421 / 0.142 | 0.005 / 0.185 | 0.380 |
-| ff, 1.32 V, -40 C | -0.004 / 0.061 | -0.002 / 0.074 | 0.194 / 0.047 | -0.004 / 0.076 | 0.154 |
-| sf, 1.08 V, -40 C | 0.024 / 0.126 | 0.005 / 0.136 | 0.308 / 0.110 | 0.023 / 0.140 | 0.301 |
-| fs, 1.08 V, 105 C | 0.004 / 0.114 | 0.008 / 0.155 | 0.333 / 0.101 | 0.004 / 0.130 | 0.297 |
+| tt, 1.2 V, 27 C | 0.000 / 0.087 | 0.003 / 0.113 | 0.242 / 0.073 | 0.000 / 0.102 | 0.231 |
+| ss, 1.08 V, -40 C | 0.027 / 0.168 | 0.010 / 0.194 | 0.422 / 0.141 | 0.005 / 0.185 | 0.380 |
+| ff, 1.32 V, -40 C | -0.004 / 0.062 | -0.002 / 0.074 | 0.194 / 0.047 | -0.004 / 0.076 | 0.154 |
+| sf, 1.08 V, -40 C | 0.022 / 0.141 | 0.004 / 0.152 | 0.308 / 0.111 | 0.022 / 0.156 | 0.300 |
+| fs, 1.08 V, 105 C | 0.004 / 0.115 | 0.007 / 0.141 | 0.332 / 0.101 | 0.003 / 0.131 | 0.297 |
 
-The last column is the clock to pin of a kit register (sg13g2_dfrbp_1 through a sg13g2_buf_1) on the same clock. It exceeds the worst hold at every corner, so a user's register on the port clock needs no hold buffer. The row input_hold_fast holds the worst hold at ff at both temperature ends, with every control net's estimated wire in (section 8): 0.076 ns at -40 C (dp_addr) and 0.074 ns at 105 C (dp_addr; proc_din 0.072, proc_addr 0.060, proc_we 0.060), against 0.1 ns. The proc_addr, proc_en and proc_we pins each pass a kit buffer before their register, which keeps the clock wire's delay out of their hold; the write-data registers (section 2) take proc_din through a select gate 0.25 um long for the same reason.
+The last column is the clock to pin of a kit register (sg13g2_dfrbp_1 through a sg13g2_buf_1) on the same clock. It exceeds the worst hold at every corner, so a user's register on the port clock needs no hold buffer. The row input_hold_fast holds the worst hold at ff at both temperature ends, with every control net's estimated wire in (section 8): 0.076 ns at -40 C (dp_addr) and 0.072 ns at 105 C (proc_din; dp_addr 0.060, proc_addr 0.060, proc_we 0.046), against 0.1 ns. The proc_addr, proc_en and proc_we pins each pass a kit buffer before their register, which keeps the clock wire's delay out of their hold; the write-data registers (section 2) take proc_din through a select gate 0.25 um long for the same reason.
 
 ## 2. Operation
 
@@ -57,109 +57,114 @@ The pattern bench checks the second line at every corner with partial overwrites
 
 ## 3. Characteristics
 
-The table below gives each row of the specification with the worst figure found, where it falls and where it comes from. Every figure comes from the `signoff run` of `.ci/run` on a clean clone of commit c4aee92 (section 9), unless the row says otherwise.
+The table below gives each row of the specification with the worst figure found, where it falls and where it comes from. Every figure comes from the `signoff run` of `.ci/run` on a clean clone of commit 1709f0a (section 9), unless the row says otherwise. "Drawn core" is the flat extraction of alyra_array (section 8).
 
 | Row | Limit | Worst figure | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| dp_access, 1.08 V at ss, -40 / 105 C | at most 5 ns | 3.62 ns (-40 C), 3.48 ns (105 C) | ss, -40 C | access | extracted column |
+| dp_access, 1.08 V at ss, -40 / 105 C | at most 5 ns | 4.05 ns (-40 C), 3.90 ns (105 C) | ss, -40 C | access | drawn core, schematic control blocks |
 | read_margin, 1.08 V, -40 / 105 C, mean - 3 sigma | at least 60 mV | 105.7 mV | ff, 105 C | read_margin, 30 samples | extracted cell |
 | write_margin, 1.08 V, -40 C, mean - 3 sigma | at least 100 mV | 275.1 mV | ss | write_margin, 30 samples | extracted cell |
-| pattern, bit errors | 0 | 0 bit errors of 1,308 checked | tt, ss, ff, sf, fs | pattern | extracted column |
-| function_typical, bit errors | 0 | 0 | tt | pattern | extracted column |
+| pattern, bit errors | 0 | 0 bit errors of 1,308 checked | tt, ss, ff, sf, fs | pattern | drawn core, schematic control blocks |
+| function_typical, bit errors | 0 | 0 | tt | pattern | drawn core, schematic control blocks |
 | leakage per bit, 1.32 V, 105 C, worst stored state | at most 5 nA | 4.35 nA | ff, every cell at 1 | leakage | extracted cell |
-| power, 1.2 V, 27 C | at most 0.4 mW | 0.373 mW | tt | power | extracted column |
-| model_agreement, datapath access | within 10% | 0.96% | sf | model | model against a whole-macro reference with the extracted column |
+| power, 1.2 V, 27 C | at most 0.4 mW | 0.334 mW | tt | power | drawn core, schematic control blocks |
+| model_agreement, datapath access | within 10% | 2.05% | ss | model | model against a whole-macro reference on the drawn core |
 | bist_bench, failures | 0 | 0, with 10 of 10 planted array faults caught | tt stage runs | bist_sim | model |
 | bist_reset, unknown outputs | 0 | 0 | | bist_sim | controller RTL in Icarus |
 | bist_route, violations | 0 | 0 | | bist_flow | OpenROAD flow |
-| bist_setup_slack, 5% derate | at least 0 ns | 5.653 ns | slow corner | bist_flow | OpenROAD flow |
-| bist_hold_slack, 5% derate | at least 0 ns | 0.047 ns | fast corner | bist_flow | OpenROAD flow |
-| stretch: pattern at 0.96 V, 0 C | 0 | 0 of 1,308 bits wrong, met | ss, 0.96 V, 0 C | pattern | extracted column |
-| stretch: dp_access | at most 3 ns | 3.62 ns, missed | ss, -40 C | access | extracted column |
+| bist_setup_slack, 5% derate | at least 0 ns | 5.499 ns | slow corner | bist_flow, single-bench run (section 7) | OpenROAD flow |
+| bist_hold_slack, 5% derate | at least 0 ns | 0.057 ns | fast corner | bist_flow, single-bench run (section 7) | OpenROAD flow |
+| stretch: pattern at 0.96 V, 0 C | 0 | 0 of 1,308 bits wrong, met | ss, 0.96 V, 0 C | pattern | drawn core, schematic control blocks |
+| stretch: dp_access | at most 3 ns | 4.05 ns, missed | ss, -40 C | access | drawn core, schematic control blocks |
 
 The project adds the rows below. Each holds at every corner of its bench, and the table gives the worst figure.
 
 | Row (project) | Limit | Worst figure | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| decoder_glitch | at most 0.1 vdd | 0.0210 vdd | ff | decoder | schematic control blocks, lumped column loads |
-| precharge_after_wordline | at least 0.01 ns | 0.053 ns | ss | order | schematic control blocks, one extracted column |
-| one_output_change | at most 1 | 1 | tt | order | schematic control blocks, one extracted column |
-| read_after_write_droop | at most 50 mV | 0.40 mV | ff | order | schematic control blocks, one extracted column |
-| replica_margin | at least 1.5 | 2.05 | ss | replica | schematic replica, extracted rbl |
-| dp_power_up | at least 1 | 1 | tt | control_dp | schematic |
-| write_in_window | at least 0 ns | 1.117 ns | ff | proc_timing | schematic |
-| write_completes | at least 1 | 1 | tt | proc_timing | schematic |
-| read_in_window | at least 0 ns | 0.228 ns | ss | proc_timing | schematic |
-| input_hold_slack | at least 0 ns | 0.066 ns | ff | setup_hold | schematic control blocks |
-| input_hold_fast | at most 0.1 ns | 0.088 ns | ff | setup_hold | schematic control blocks |
-| kit_register_inputs | 0 bit errors | 0 | ff, ss | kit_inputs | extracted column |
-| model_power (printed beside power) | at most 0.4 mW | 0.376 mW | tt | model_power | model |
+| decoder_glitch | at most 0.1 vdd | 0.0227 vdd | ff | decoder | schematic control blocks, extracted driver stacks and replica, lumped column loads |
+| precharge_after_wordline | at least 0.01 ns | 0.172 ns | ss | order | schematic control blocks, extracted stacks and replica, one extracted column |
+| one_output_change | at most 1 | 1 | tt | order | as above |
+| read_after_write_droop | at most 50 mV | 0.21 mV | ss | order | as above |
+| replica_margin | at least 1.5 | 1.86 | ss | replica | extracted replica row, replica column and column |
+| dp_power_up | at least 1 | 1 | tt, ss, ff | control_dp | schematic control block, extracted datapath stack and replica, kit tristate start drivers |
+| dp_precharge_off_first | at least 0.01 ns | 0.146 ns | ff | control_dp | as above |
+| write_in_window | at least 0 ns | 1.128 ns | ff | proc_timing | schematic control block, extracted processor stack and column |
+| write_completes | at least 1 | 1 | tt | proc_timing | as above |
+| read_in_window | at least 0 ns | 0.259 ns | ss | proc_timing | as above |
+| input_hold_slack | at least 0 ns | 0.078 ns | ff | setup_hold | schematic control blocks with their wires |
+| input_hold_fast, -40 / 105 C | at most 0.1 ns | 0.076 ns (-40 C), 0.072 ns (105 C) | ff | setup_hold | schematic control blocks with their wires |
+| kit_register_inputs | 0 bit errors | 0 | ff, ss | kit_inputs | drawn core, schematic control blocks |
+| power_margin (stretch, printed beside power) | at most 0.36 mW | 0.334 mW, met | tt | power | drawn core, schematic control blocks |
+| model_power (printed beside power) | at most 0.4 mW | 0.334 mW | tt | model_power | model |
 | model_leakage (printed beside leakage) | at most 5 nA | 4.35 nA | ff, 105 C | model_power | model |
 | column_function, bit errors | 0 | 0 | tt, ss, ff | column (signoff/alyra_column.toml) | extracted column |
+| array_function, bit errors | 0 | 0 of 90 | tt, ss, ff | array (signoff/alyra_array.toml) | drawn core alone, driven at its pins through kit buffers |
 
-The pattern checks 1,308 output bits over its 68 cycles. In its inverse phase, rows 5, 10, 3 and 12 are first written with words whose column signatures all differ and then with the inverse, each write during a datapath read of the same row. The first read checks the bits that the distinct word leaves unchanged and the second the bits that it changed, so every bit of each distinct word is read at every corner. The leakage figure is the worse of a column of ones and a column of zeros, each counting the cell supply and the three bitlines. The whole macro's standby current at ff, 1.32 V and 105 C, with both clocks stopped, is printed beside it as the stretch row macro_standby, at most 5 nA, which is missed at 19.4 nA per bit and stands in signoff/pending. Most of it is the kit registers, gates and word-line drivers, which the leakage row does not count.
+The pattern checks 1,308 output bits over its 68 cycles. In its inverse phase, rows 5, 10, 3 and 12 are first written with words whose column signatures all differ and then with the inverse, each write during a datapath read of the same row. The first read checks the bits that the distinct word leaves unchanged and the second the bits that it changed, so every bit of each distinct word is read at every corner. The leakage figure is the worse of a column of ones and a column of zeros, each counting the cell supply and the three bitlines. The whole macro's standby current at ff, 1.32 V and 105 C, with both clocks stopped, is printed beside it as the stretch row macro_standby, at most 5 nA, which is missed at 17.0 nA per bit and stands in signoff/pending. Most of it is the kit registers, gates and word-line drivers, which the leakage row does not count.
 
 The proc_timing bench hangs two slow cells on a column's bitlines, driven by the processor control block and row decoder. One has every device 4 sigma against a write, and its flip must come before its word line falls. The other has its access gate and pull-down 4 sigma weak, and its bitline must reach a sense trip lowered by the inverter's own 4 sigma, plus the latch delay, before the read window closes. The replica bench hangs a read stack at -4 sigma on the extracted column's rbl and compares its fall to the sense trip with the replica's.
 
-The 3 ns stretch of the datapath access is missed. The replica stack and its sense trip take 1.3 ns of the 3.6 ns at ss and -40 C, fixed by the replica margin, and three attempts on the rest of the path are recorded in doc/design_notes.md section 7.
+The 3 ns stretch of the datapath access is missed. It was 3.62 ns while the replica ran on a typed-in word-line load and the control blocks carried no wire; the drawn replica row's real rwl_replica and the estimated wires take it to 4.05 ns at ss and -40 C. The replica stack and its sense trip take about 1.3 ns of it, fixed by the replica margin, and three attempts on the rest of the path are recorded in doc/design_notes.md section 7.
 
 Every block's shortest bench was also run at eight crossings of the specification's process, supply and temperature ranges, outside CI, and met every row there (doc/crossings.md). That run was made at commit 6b5d4a6, before the driver stacks and the replica were drawn, the control wires added and the data registers replaced; it was not made again for this release, so its figures are those of the earlier blocks.
 
 ### 3.1 Figures at each corner
 
-The table below gives every row's figure at each corner of the same run, written by `python3 scripts/corner_table.py build/signoff/alyra/spec/values.csv`. A mean - 3 sigma row shows its worse end, and a row with two temperatures shows both. The netlists are those of the tables above.
+The table below gives every row's figure at each corner of the same run, written by `python3 scripts/corner_table.py build/signoff/alyra/spec/values.csv`. A mean - 3 sigma row shows its worse end, and a row with two temperatures shows both. The netlists are those of the tables above. The bist_flow rows are the run's own; section 7 gives them on the final constraints.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| dp_access | at most 5 ns |  | 3.622 (-40 C) / 3.482 (105 C) |  |  |  |
+| dp_access | at most 5 ns |  | 4.049 (-40 C) / 3.903 (105 C) |  |  |  |
 | read_margin | at least 60 mV | 197.8 (-40 C) / 143.6 (105 C) | 226 (-40 C) / 182.5 (105 C) | 170 (-40 C) / 105.7 (105 C) | 218.4 (-40 C) / 170.7 (105 C) | 179.9 (-40 C) / 119.3 (105 C) |
 | write_margin | at least 100 mV | 330 (-40 C) | 275.1 (-40 C) | 385.1 (-40 C) | 287.4 (-40 C) | 373.3 (-40 C) |
 | pattern | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | function_typical | at most 0 | 0 |  |  |  |  |
 | leakage | at most 5 nA |  |  | 4.347 (105 C) |  |  |
-| power | at most 0.4 mW | 0.3729 |  |  |  |  |
-| model_agreement | at most 10 % | 0.3679 | 0.129 | 0.5531 | 0.9589 | 0.1705 |
+| power | at most 0.4 mW | 0.3335 |  |  |  |  |
+| model_agreement | at most 10 % | 1.819 | 2.052 | 1.426 | 1.912 | 1.911 |
 | bist_bench | at most 0 | 0 |  |  |  |  |
 | bist_reset | at most 0 | 0 |  |  |  |  |
 | bist_route | at most 0 | 0 |  |  |  |  |
-| bist_setup_slack | at least 0 ns | 5.653 |  |  |  |  |
-| bist_hold_slack | at least 0 ns | 0.047 |  |  |  |  |
+| bist_setup_slack | at least 0 ns | 5.499 |  |  |  |  |
+| bist_hold_slack | at least 0 ns | 0.0563 |  |  |  |  |
 | pattern_low_supply | at most 0 |  | 0 (0.96 V, 0 C) |  |  |  |
-| dp_access_fast | at most 3 ns |  | 3.622 (-40 C) / 3.482 (105 C) |  |  |  |
-| decoder_glitch | at most 0.1 vdd | 0.01902 | 0.01521 | 0.02105 |  |  |
-| precharge_after_wordline | at least 0.01 ns | 0.1191 | 0.05347 | 0.08532 |  |  |
+| dp_access_fast | at most 3 ns |  | 4.049 (-40 C) / 3.903 (105 C) |  |  |  |
+| power_margin | at most 0.36 mW | 0.3335 |  |  |  |  |
+| decoder_glitch | at most 0.1 vdd | 0.01975 | 0.0174 | 0.02273 |  |  |
+| precharge_after_wordline | at least 0.01 ns | 0.2608 | 0.172 | 0.1844 |  |  |
 | one_output_change | at most 1 | 1 | 1 | 1 |  |  |
-| read_after_write_droop | at most 50 mV | 0.3856 | 0.2332 | 0.3961 |  |  |
-| replica_margin | at least 1.5 | 2.257 | 2.05 | 2.377 | 2.104 | 2.279 |
+| read_after_write_droop | at most 50 mV | 0.06657 | 0.2051 | 0.1898 |  |  |
+| replica_margin | at least 1.5 | 2.019 | 1.856 | 2.14 | 1.935 | 2.032 |
 | dp_power_up | at least 1 | 1 | 1 | 1 |  |  |
-| write_in_window | at least 0 ns | 1.664 | 2.086 | 1.117 | 1.726 | 2.245 |
+| dp_precharge_off_first | at least 0.01 ns | 0.2219 | 0.3872 | 0.1457 |  |  |
+| write_in_window | at least 0 ns | 1.683 | 2.111 | 1.128 | 1.758 | 2.264 |
 | write_completes | at least 1 | 1 | 1 | 1 | 1 | 1 |
-| read_in_window | at least 0 ns | 0.6363 | 0.2283 | 0.4902 | 0.3815 | 0.8749 |
-| macro_standby | at most 5 nA |  |  | 19.37 (105 C) |  |  |
-| input_hold_slack | at least 0 ns | 0.0971 | 0.1715 | 0.06559 | 0.1218 | 0.1434 |
-| input_hold_fast | at most 0.1 ns |  |  | 0.08839 |  |  |
+| read_in_window | at least 0 ns | 0.6635 | 0.2594 | 0.5088 | 0.4134 | 0.9096 |
+| macro_standby | at most 5 nA |  |  | 17.04 (105 C) |  |  |
+| input_hold_slack | at least 0 ns | 0.1188 | 0.1859 | 0.07798 | 0.1443 | 0.1564 |
+| input_hold_fast | at most 0.1 ns |  |  | 0.07587 (-40 C) / 0.07201 (105 C) |  |  |
 | kit_register_inputs | at most 0 |  | 0 | 0 |  |  |
-| model_power | at most 0.4 mW | 0.3763 |  |  |  |  |
+| model_power | at most 0.4 mW | 0.3345 |  |  |  |  |
 | model_leakage | at most 5 nA |  |  | 4.353 (105 C) |  |  |
 
 ## 4. Port timing
 
-The table below gives the internal timing of both ports at the typical and slow corners, from the control block benches (benches/blocks/control_proc.sp and control_dp.sp, schematic, block loads lumped) in single-corner `signoff sim benches/crossings.toml` runs at commit 6b5d4a6.
+The table below gives the internal timing of both ports at the typical and slow corners, from the control block benches (benches/blocks/control_proc.sp and control_dp.sp: schematic control blocks with their estimated wires, the extracted driver stacks and replica leaves that they drive, their other loads lumped) in single-corner `signoff sim benches/crossings.toml` runs of the final tree.
 
 | Event | tt, 1.2 V, 27 C | ss, 1.08 V, -40 C |
 |---|---|---|
-| processor window, shortest | 1.67 ns | 2.06 ns |
-| processor word line below 10% to precharge on | 0.22 ns | 0.20 ns |
-| processor precharge back on after the edge | 3.03 ns | 4.17 ns |
-| datapath clock to capture | 1.76 ns | 3.05 ns |
-| datapath capture width | 0.82 ns | 1.19 ns |
-| datapath rwl below 10% to precharge on | 0.62 ns | 0.79 ns |
+| processor window, shortest | 1.70 ns | 2.10 ns |
+| processor word line below 10% to precharge on | 0.38 ns | 0.36 ns |
+| processor precharge back on after the edge | 3.30 ns | 4.50 ns |
+| datapath clock to capture | 2.01 ns | 3.48 ns |
+| datapath capture width | 0.86 ns | 1.25 ns |
+| datapath rwl below 10% to precharge on | 0.58 ns | 0.71 ns |
 
-The figure below shows datapath reads from the access bench at ss and -40 C (extracted column) in the `signoff run` of `.ci/run` of section 9. Precharge turns off before the enable rises, capture follows the replica's done, and dp_dout changes once in each cycle. It is drawn by `python3 scripts/plot_access.py RUN_FOLDER doc/access_waves.png` from the access run folder.
+The figure below shows datapath reads from the access bench at ss and -40 C (drawn core) in the `signoff run` of `.ci/run` of section 9. Precharge turns off before the enable rises, capture follows the replica's done, and dp_dout changes once in each cycle. It is drawn by `python3 scripts/plot_access.py RUN_FOLDER doc/access_waves.png` from the access run folder.
 
 ![Datapath reads](access_waves.png)
 
-The figure below gives the datapath access against supply and temperature at tt and ss, from 18 single-point runs of the access bench (extracted column, schematic control blocks) at commit 9a54d71, whose circuits are this release's, when the bench still read each row twice. `make curves` reruns them into doc/access_curves.csv and draws the figure with scripts/plot_access_curves.py. The access falls with supply at every temperature, and the slow corner's worst point is 1.08 V and -40 C, where the replica's slow stack leads.
+The figure below gives the datapath access against supply and temperature at tt and ss, from 18 single-point runs of the access bench (extracted column, schematic control blocks) at commit 9a54d71, when the bench still read each row twice. Those were the earlier blocks, before the core was drawn and the control wires added, which took the worst point from 3.62 to 4.05 ns (section 3); the curves were not run again for this release, so their shape holds and their levels are the earlier blocks'. `make curves` reruns them into doc/access_curves.csv and draws the figure with scripts/plot_access_curves.py. The access falls with supply at every temperature, and the slow corner's worst point is 1.08 V and -40 C, where the replica's slow stack leads.
 
 ![Datapath access against supply and temperature](access_curves.png)
 
@@ -169,53 +174,93 @@ The butterfly below is the nominal extracted cell at the corner of the worst rea
 
 ## 5. Energy and leakage
 
-The model bench's power runs (`signoff run` bench model_power, section 9) measure each block's supply charge over one cycle of each operation, less the same block's standby charge over that cycle, and the standby current of every block with both clocks stopped. The figures below come from the tt run and the ff run at 1.32 V and 105 C, with the drawn column from its extraction and the control blocks, decoders and replica from their schematics. The model composes its supply power from them (section 6).
+The model bench's power runs (`signoff run` bench model_power, section 9) measure each block's supply charge over one cycle of each operation, less the same block's standby charge over that cycle, and the standby current of every block with both clocks stopped. The figures below come from the tt run and the ff run at 1.32 V and 105 C, with the driver stacks, the replica row and column and two drawn columns from their extractions, and the control blocks from their schematics with their estimated wires. The model composes its supply power from them (section 6).
 
 | Figure | tt, 1.2 V, 27 C | ff, 1.32 V, 105 C | Source |
 |---|---|---|---|
-| processor write cycle | 2.641 pJ | 3.584 pJ | model_power, schematic blocks, extracted column |
-| processor read cycle | 2.026 pJ | 2.662 pJ | model_power, schematic blocks, extracted column |
-| processor idle edge (proc_en low) | 0.905 pJ | 1.208 pJ | model_power, schematic blocks, extracted column |
-| datapath read cycle | 1.429 pJ | 1.857 pJ | model_power, schematic blocks, extracted column |
-| whole macro standby, clocks stopped | 44 nA | 3718 nA | model_power, standby deck |
+| processor write cycle | 1.886 pJ | 2.513 pJ | model_power, schematic control blocks, extracted leaves |
+| processor read cycle | 1.720 pJ | 2.232 pJ | model_power, schematic control blocks, extracted leaves |
+| processor idle edge (proc_en low) | 0.709 pJ | 0.955 pJ | model_power, schematic control blocks, extracted leaves |
+| datapath read cycle | 1.541 pJ | 1.992 pJ | model_power, schematic control blocks, extracted leaves |
+| whole macro standby, clocks stopped | 37.6 nA | 3275 nA | model_power, standby deck |
 | cells and bitlines of the array, worse stored state | 17.9 nA | 835.8 nA | model_power, extracted column |
-| supply power on the power bench's cycles | 0.376 mW | | model (row model_power) |
+| supply power on the power bench's cycles | 0.334 mW | | model (row model_power) |
 | leakage per bit, worse stored state | | 4.35 nA | model (row model_leakage) |
 
-The transistor figures beside them are the power row, 0.373 mW at tt (power bench, extracted column), the leakage row, 4.35 nA per bit at ff, 1.32 V and 105 C with every cell at 1 (leakage bench, extracted cell), and the whole macro's standby current per bit at that point, 19.4 nA (standby bench, extracted column), all from the `signoff run` of section 9. Most of the standby current is in the kit registers, gates and word-line drivers, which the leakage row does not count.
+The transistor figures beside them are the power row, 0.334 mW at tt (power bench, drawn core), the leakage row, 4.35 nA per bit at ff, 1.32 V and 105 C with every cell at 1 (leakage bench, extracted cell), and the whole macro's standby current per bit at that point, 17.0 nA (standby bench, drawn core), all from the `signoff run` of section 9. Most of the standby current is in the kit registers, gates and word-line drivers, which the leakage row does not count.
+
+### 5.1 Where the energy goes
+
+The table below splits the energy of one 10 ns cycle at tt, with the processor alternating writes and reads and the datapath reading every cycle as on the power bench, by block and by line; its total is the model's 0.334 mW over 10 ns. The model_power run meters the supply of every cell of both control blocks in its stage decks (alyra/energy.py), and of the extracted stacks, replica leaves and columns; a line's driver pays for its wire and the gates on it. It is written by `python3 scripts/energy_table.py build/signoff/alyra/spec/model_power/tt/command.log` from the tt run of section 9. The figures are simulated on the decks' netlists, not read from the kit's Liberty.
+
+| Block | Cells and lines | fJ a cycle | Share |
+|---|---|---|---|
+| processor control | clock buffer and clock net, 19 register clock pins | 168 | 5.0% |
+| processor control | input buffers of the address, enable and write-enable pins | 13 | 0.4% |
+| processor control | address, enable and write-enable registers | 183 | 5.5% |
+| processor control | twelve data registers and their din routes | 125 | 3.7% |
+| processor control | write_data buffer and its route to the load inputs | 25 | 0.8% |
+| processor control | replica register and predecoder | 90 | 2.7% |
+| processor control | window and precharge delay chain | 164 | 4.9% |
+| processor control | window, enable, write, read and precharge gates | 92 | 2.7% |
+| processor control | enable line driver, route and the stack's enable inputs | 86 | 2.6% |
+| processor control | write line driver and the write drivers' gates | 48 | 1.4% |
+| processor control | read line driver and the sense latches' read gates | 30 | 0.9% |
+| processor control | pre_p_b line driver and the bitline precharge gates | 65 | 1.9% |
+| processor control | tie cells | 0 | 0.0% |
+| processor control | rest of the control supply in the stage deck | 0 | 0.0% |
+| processor stack | predecoders, word-line drivers and word lines, extracted | 106 | 3.2% |
+| columns, processor port | bitline precharge, write drivers, cells and sense, extracted | 609 | 18.2% |
+| datapath control | clock buffer and clock net, 5 register clock pins | 64 | 1.9% |
+| datapath control | address registers | 174 | 5.2% |
+| datapath control | replica register and predecoder | 90 | 2.7% |
+| datapath control | done buffer and last-read latch | 54 | 1.6% |
+| datapath control | window gate | 29 | 0.9% |
+| datapath control | enable line driver, route, the stack's and the replica driver's enable inputs | 94 | 2.8% |
+| datapath control | capture and precharge taps | 95 | 2.9% |
+| datapath control | capture gate, line driver and the output latches' clock inputs | 127 | 3.8% |
+| datapath control | precharge gates, pre_d_b line driver and the rbl precharge gates | 93 | 2.8% |
+| datapath control | tie cells | 0 | 0.0% |
+| datapath control | rest of the control supply in the stage deck | 0 | 0.0% |
+| datapath stack | predecoders, word-line drivers and read word lines, extracted | 151 | 4.5% |
+| replica row and column | replica word line, replica rbl, sense and done, extracted | 108 | 3.2% |
+| columns, datapath port | rbl precharge, read stacks and datapath sense, extracted | 461 | 13.8% |
+| total | | 3345 | 100% |
+
+The columns take 32% of the energy, the two control blocks 57%, the driver stacks 8% and the replica leaves 3%. The processor clock net, whose buffer is not cut because hold rests on it, the address registers and the processor delay chain are the largest control items; the cuts made and left are in doc/design_notes.md section 11.
 
 ## 6. Timed model
 
 model/alyra.sv is a real-number SystemVerilog model with the pins of section 1. It stores the array, writes and reads on both ports, holds proc_dout until the next processor read, returns X in the bits that a colliding write changes (section 2.1), and drives each output bit after its own rising or falling access time. It checks setup and hold of every input against the worst figures of section 1.1 and turns the affected register to X on a violation. It sums the energy of each operation (section 5) and the standby current into a mean supply power.
 
-Each port's access is the sum of its stages, each a parameter measured on its own block by the model bench (benches/model/dp_stages.sp and proc_stages.sp through the signoff header and netlist, schematic control blocks, decoders and replica with the extracted column):
+Each port's access is the sum of its stages, each a parameter measured on its own block by the model bench (benches/model/dp_stages.sp and proc_stages.sp through the signoff header and netlist: schematic control blocks with their estimated wires, the extracted driver stacks and replica leaves, and two extracted columns standing for six each):
 
 - datapath: clock and register (dp_clk to the replica register's output), predecoder and driver (to the replica word line at half supply), replica read (to done), capture and output (to each dp_dout pin);
 - processor: clock and register, predecoder and driver (to the selected word line), word line window, sense (word line rise to the sense latch), and output (to each proc_dout pin).
 
-The table gives the parameters that the model bench measured at each corner in the `signoff run` of section 9, the model's datapath access, and the access of the whole-macro reference transient (benches/model/reference.sp: both control blocks, both decoders, the replica and the twelve extracted columns) on the same cycles. The model bench compares every dp_dout change of the reference's last reads with the model's, and dp_access_error_pct is the largest difference.
+The table gives the parameters that the model bench measured at each corner in the `signoff run` of section 9, the model's datapath access, and the access of the whole-macro reference transient (benches/model/reference.sp: both control blocks and the flat extraction of the drawn core) on the same cycles. The model bench compares every dp_dout change of the reference's last reads with the model's, and dp_access_error_pct is the largest difference.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| datapath clock and register, ns | 0.324 | 0.516 | 0.210 | 0.400 | 0.417 |
-| datapath predecoder and driver, ns | 0.554 | 0.896 | 0.368 | 0.697 | 0.721 |
-| datapath replica read, ns | 0.782 | 1.460 | 0.504 | 1.109 | 0.995 |
-| datapath capture and output, rising, ns | 0.367 | 0.628 | 0.242 | 0.478 | 0.490 |
-| datapath capture and output, falling, ns | 0.468 | 0.804 | 0.305 | 0.615 | 0.604 |
-| processor clock and register, ns | 0.380 | 0.603 | 0.251 | 0.470 | 0.490 |
-| processor predecoder and driver, ns | 0.665 | 1.072 | 0.441 | 0.847 | 0.867 |
-| processor word line window, ns | 1.855 | 2.460 | 1.252 | 2.032 | 2.450 |
-| processor sense, ns | 0.427 | 0.753 | 0.269 | 0.565 | 0.530 |
-| processor output, rising, ns | 0.282 | 0.505 | 0.179 | 0.396 | 0.367 |
-| processor output, falling, ns | 0.477 | 0.761 | 0.310 | 0.610 | 0.642 |
-| model datapath access, ns | 2.127 | 3.676 | 1.387 | 2.820 | 2.738 |
-| whole-macro reference datapath access, ns | 2.135 | 3.680 | 1.395 | 2.844 | 2.739 |
-| dp_access_error_pct, % | 0.37 | 0.13 | 0.55 | 0.96 | 0.17 |
+| datapath clock and register, ns | 0.364 | 0.577 | 0.235 | 0.439 | 0.461 |
+| datapath predecoder and driver, ns | 0.618 | 0.994 | 0.401 | 0.763 | 0.802 |
+| datapath replica read, ns | 0.882 | 1.679 | 0.572 | 1.287 | 1.133 |
+| datapath capture and output, rising, ns | 0.377 | 0.624 | 0.242 | 0.473 | 0.489 |
+| datapath capture and output, falling, ns | 0.480 | 0.801 | 0.305 | 0.610 | 0.601 |
+| processor clock and register, ns | 0.412 | 0.669 | 0.267 | 0.502 | 0.530 |
+| processor predecoder and driver, ns | 0.714 | 1.172 | 0.467 | 0.900 | 0.924 |
+| processor word line window, ns | 1.893 | 2.501 | 1.267 | 2.097 | 2.515 |
+| processor sense, ns | 0.423 | 0.753 | 0.267 | 0.565 | 0.527 |
+| processor output, rising, ns | 0.281 | 0.498 | 0.179 | 0.404 | 0.369 |
+| processor output, falling, ns | 0.483 | 0.753 | 0.308 | 0.617 | 0.645 |
+| model datapath access, ns | 2.344 | 4.050 | 1.514 | 3.099 | 2.996 |
+| whole-macro reference datapath access, ns | 2.385 | 4.133 | 1.536 | 3.159 | 3.053 |
+| dp_access_error_pct, % | 1.82 | 2.05 | 1.43 | 1.91 | 1.91 |
 | dp_dout changes compared | 12 | 12 | 12 | 12 | 12 |
 
-The row model_agreement (within 10% at every corner) is met with a worst of 0.96% at sf. The model's own testbenches (tests/model, run by `make test`) check each event time against the sums of the parameters written out in the testbench, on made-up distinct parameters (tests/cases/alyra_params.svh), and check the collision rule, the hold of proc_dout, the setup and hold checks, and the energy of a known sequence against a sum worked out by hand.
+The row model_agreement (within 10% at every corner) is met with a worst of 2.05% at ss. The model reads every stage from the leaves while the reference runs the flat core, whose rwl lines carry the couplings between neighbouring rows and the run across the gap beside the replica driver (doc/design_notes.md section 14, item 4); the model is 1.4% to 2.1% early at every corner. The model's own testbenches (tests/model, run by `make test`) check each event time against the sums of the parameters written out in the testbench, on made-up distinct parameters (tests/cases/alyra_params.svh), and check the collision rule, the hold of proc_dout, the setup and hold checks, and the energy of a known sequence against a sum worked out by hand.
 
-The long record, `make record PARAMS=FILE`, runs 100,000 processor cycles of random traffic in ten runs, each with the datapath clock at its own phase from the processor clock, five of them on or 1 ps beside the ends of the collision range and two with a slightly different datapath period, so that the phase sweeps every offset. A reference array in its testbench (tests/model/alyra_record_tb.sv) predicts every output, its value and the time of its change. On the parameters of the tt model_power run of section 9 (commit c4aee92), it gave 0 errors over 100,000 processor and 99,991 datapath cycles, with 16,556 same-row collisions and 99,464 X bits, in 35 s of one core.
+The long record, `make record PARAMS=FILE`, runs 100,000 processor cycles of random traffic in ten runs, each with the datapath clock at its own phase from the processor clock, five of them on or 1 ps beside the ends of the collision range and two with a slightly different datapath period, so that the phase sweeps every offset. A reference array in its testbench (tests/model/alyra_record_tb.sv) predicts every output, its value and the time of its change. On the parameters of the tt model_power run of section 9 (commit 1709f0a), it gave 0 errors over 100,000 processor and 99,991 datapath cycles, with 14,463 same-row collisions and 86,934 X bits, in 73 s of one core while the machine was otherwise busy.
 
 ## 7. Self-test controller
 
@@ -228,10 +273,10 @@ The self-test rows of the `signoff run` of section 9 are below.
 | bist_bench: failures | 0 | 0; every one of 10 planted array faults sets fail, and two good runs pass | bist_sim, the model on tt stage runs |
 | bist_reset: unknown outputs after reset | 0 | 0 | bist_sim, Icarus |
 | bist_route: routing and antenna violations | 0 | 0 | bist_flow, OpenROAD flow |
-| bist_setup_slack, slow and fast, 5% derate | at least 0 ns | 5.653 ns | bist_flow, OpenROAD flow |
-| bist_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.047 ns | bist_flow, OpenROAD flow |
+| bist_setup_slack, slow and fast, 5% derate | at least 0 ns | 5.499 ns | bist_flow, OpenROAD flow |
+| bist_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.057 ns | bist_flow, OpenROAD flow |
 
-bist_sim runs its own stage runs at tt, writes the model's parameters from them, and runs the controller against the model with its outputs delayed by a kit register's clock to pin at tt (0.233 ns). bist_flow takes the controller through the kit's stock OpenROAD flow scripts at a 10 ns clock with the slow and fast corners and a 5% derate, its output delays set from the macro's setup and hold (section 1.1) and its input delay from the model's processor stages at ss and ff. Both figures come from the `signoff run` of section 9.
+bist_sim runs its own stage runs at tt, writes the model's parameters from them, and runs the controller against the model with its outputs delayed by a kit register's clock to pin at tt (0.231 ns). bist_flow takes the controller through the kit's stock OpenROAD flow scripts at a 10 ns clock with the slow and fast corners and a 5% derate, its output delays set from the macro's setup and hold (section 1.1) and its input delay from the model's processor stages at ss and ff. The `signoff run` of section 9 gave 0 failures with 10 of 10 faults caught, 5.499 ns of setup slack and 0.056 ns of hold slack, on constraints that still held the setup and hold figures of the run before it, 1 ps off those of section 1.1. With section 1.1's figures entered into the model and flow/alyra_bist.sdc, single-bench `signoff sim signoff/alyra.toml bist_sim` and `bist_flow` runs of the final tree gave the figures in the table: 0 failures with 10 of 10 faults caught, 5.499 ns of setup slack and 0.057 ns of hold slack.
 
 ## 8. Layout
 
@@ -262,30 +307,34 @@ The core is about 2.3 times the area of its twelve columns alone: the two driver
 
 ## 9. Bench run times
 
-The table below gives each bench's time in the `signoff run` of `.ci/run` on a clean clone of commit c4aee92, over all its corners and samples, from the times of each run folder's deck and log. Every run is one ngspice thread on its own core, so its wall time is its CPU time. The model, model_power and bist_sim runs include their own stage decks, and bist_flow is the OpenROAD flow. The time-out of each bench (minutes in signoff/alyra.toml) is at least 2.4 times its longest run.
+The table below gives each bench's time in the `signoff run`s of `.ci/run` on a clean clone of commit 1709f0a, with nothing else on the machine but one 1.4-minute run of the model's record and a few unit tests, over all its corners and samples, from the times of each run folder's deck and log. Every run is one ngspice thread on its own core, so its wall time is its CPU time; signoff runs eight at once on eight cores. The model, model_power and bist_sim runs include their own stage decks, and bist_flow is the OpenROAD flow. The time-out of each bench (minutes in signoff/alyra.toml) is at least 2.4 times its longest run in an earlier whole run with eight to ten runs at once (doc/design_notes.md section 14, item 8).
 
-| Bench | Runs | CPU minutes, all runs | Longest run, minutes |
-|---|---|---|---|
-| pattern | 6 | 103.5 | 18.5 |
-| model | 5 | 12.2 | 2.5 |
-| decoder | 3 | 8.1 | 3.0 |
-| access | 2 | 7.2 | 3.6 |
-| order | 3 | 6.3 | 2.2 |
-| proc_timing | 5 | 6.1 | 1.5 |
-| kit_inputs | 2 | 5.7 | 2.9 |
-| power | 1 | 5.2 | 5.2 |
-| setup_hold | 5 | 4.6 | 1.1 |
-| fault early_precharge (order) | 3 | 4.4 | 1.6 |
-| control_dp | 3 | 3.1 | 1.1 |
-| model_power | 2 | 2.7 | 1.3 |
-| read_margin | 300 | 1.4 | under 0.1 |
-| bist_flow | 1 | 1.2 | 1.2 |
-| write_margin | 150 | 1.0 | under 0.1 |
-| bist_sim | 1 | 1.0 | 1.0 |
-| fault down_r0_w1_ascends (bist_sim) | 1 | 0.7 | 0.7 |
-| standby | 1 | 0.5 | 0.5 |
-| replica | 5 | 0.2 | under 0.1 |
-| fault short_replica_stack (replica) | 5 | 0.1 | under 0.1 |
-| leakage | 1 | 0.0 | under 0.1 |
+| Configuration | Bench | Runs | CPU minutes, all runs | Longest run, minutes |
+|---|---|---|---|---|
+| alyra | pattern | 6 | 167.6 | 30.0 |
+| alyra | model | 5 | 18.1 | 3.8 |
+| alyra | decoder | 3 | 13.2 | 4.7 |
+| alyra | access | 2 | 11.9 | 6.0 |
+| alyra | order | 3 | 11.9 | 4.4 |
+| alyra | setup_hold | 7 | 11.8 | 2.0 |
+| alyra | fault late_dp_precharge_off (control_dp) | 3 | 9.8 | 3.5 |
+| alyra | proc_timing | 5 | 9.7 | 2.3 |
+| alyra | control_dp | 3 | 9.6 | 3.3 |
+| alyra | fault early_precharge (order) | 3 | 9.6 | 3.3 |
+| alyra | kit_inputs | 2 | 9.3 | 4.8 |
+| alyra | power | 1 | 8.0 | 8.0 |
+| alyra_array | array | 3 | 7.4 | 2.6 |
+| alyra | model_power | 2 | 4.6 | 2.4 |
+| alyra | replica | 5 | 4.2 | 1.0 |
+| alyra | read_margin | 300 | 2.4 | under 0.1 |
+| alyra_column | column | 3 | 1.9 | 0.7 |
+| alyra | write_margin | 150 | 1.8 | under 0.1 |
+| alyra | bist_flow | 1 | 1.5 | 1.5 |
+| alyra | fault down_r0_w1_ascends (bist_sim) | 1 | 1.5 | 1.5 |
+| alyra | bist_sim | 1 | 1.2 | 1.2 |
+| alyra | standby | 1 | 1.1 | 1.1 |
+| alyra | leakage | 1 | 0.1 | under 0.1 |
 
-The whole `.ci/run` took 28 minutes on 8 cores and 175 core-minutes of user and system time (10,471 s, GNU time), against the project's budget of 200, so a 2-core machine would need an estimated 87 minutes, against the 120 minutes that CI allows. One pattern cycle on the extracted column takes about 16 s of one core at tt. The run times of the same decks vary by up to a third from one run of `.ci/run` to the next on this machine (doc/design_notes.md section 4, item 13).
+The whole `.ci/run` took 52 minutes on 8 cores and 323 core-minutes of user and system time (19,361 s, GNU time), over the project's budget of 200, so a 2-core machine would need an estimated 160 minutes, against the 120 minutes that CI allows; ci_budget stands in signoff/pending with the moves tried (doc/design_notes.md section 14, items 5 and 9). The run at commit c4aee92, before the core was drawn, took 175 core-minutes.
+
+One pattern cycle at tt takes 24.6 s of one core in this run (the six pattern runs' 167.6 CPU-minutes over 68 cycles each), against about 16 s at commit c4aee92 on the extracted column with schematic stacks, replica and no control wires. The drawn core itself does not slow it: the pattern deck cut to its first 12 cycles took 352.9 CPU-seconds on the leaves' own extractions (commit b1ab889, before the core) and 351.7 on the core's flat extraction, run side by side, and 290.5 s on the core with three other runs on the machine. The run times of the same decks vary by up to a third from one run of `.ci/run` to the next on this machine, with how many runs share it (doc/design_notes.md section 4, item 13).

@@ -123,3 +123,5 @@ With the fourth cut and the shorter stack wiring of section 12 the stretch is me
 6. In the first whole run with the core, precharge_after_wordline failed at ss with -0.023 ns against its 0.01 ns (order bench), where the release run had 0.053 ns: the drawn decoder stacks' extraction and the estimated wires made the processor word lines fall later, while the precharge tap, set from the replica register by two delay cells, did not move. The tap's second cell is now sg13g2_dlygate4sd3_1 in place of sg13g2_dlygate4sd2_1, and the row gives 0.172 ns at ss (`signoff sim signoff/alyra.toml order --corner ss`). Precharge still has more than half of the 10 ns cycle.
 7. In the same run the setup_hold bench stopped at sf: proc_we failed its setup at the safe end of the bracket. The probe's write-data register, which has no reset, sat at 0.57 V after the operating point, between levels, so its first edge could not be judged. The probes now start each write-data register low through .ic, and sf gives 0.308 ns of setup and 0.110 ns of hold on proc_we (`signoff sim signoff/alyra.toml setup_hold --corner sf`).
 8. The clean-clone `.ci/run` of commit c1b44cc, run on six cores while three 12-cycle pattern decks and a second `.ci/run` on two cores shared the machine, stopped two of the three control_dp runs at their 5-minute wall-clock time-out. The kit tristate start drivers had taken its longest run from 1.1 to 4.1 minutes in the run before, and several benches' time-outs had fallen under 2.4 times their longest run. The time-outs of pattern, access, power, control_dp, proc_timing, kit_inputs and model are now 2.4 times the longest run of that earlier whole run, which had eight to ten runs at once on eight cores, rounded up.
+9. The clean-clone `.ci/run` of commit 1709f0a passed every configuration and took 323 core-minutes (19,361 s of user and system time) and 52 minutes on 8 cores, over the budget of 200; ci_budget stands in signoff/pending. The pattern's six runs took 167.6 of them at 24.6 CPU-seconds a cycle, against about 16 at commit c4aee92, and every other bench ran about 1.5 times as long as then. Item 5 shows that the flat core costs no more per cycle than the leaves' extractions, so the growth came with the drawn stacks and replica, the control wires, the input buffers and the new data registers, which were not split further. The coupling threshold of item 5 (1.3%) was not kept. The same 12-cycle deck took 290.5 CPU-seconds with three other runs on the machine against 351.7 with eleven, so the CPU time depends on how many runs share the machine, and a 2-core machine, which runs two at once, would likely need fewer core-minutes than this run; no 2-core run was completed.
+10. scripts/plot_access.py still read rwl5 and rwl6 by their names in the periphery, which the whole-array benches no longer save, and stopped when the datasheet's access figure was redrawn from the access run of item 9. It now reads them inside the core (xdut.xcore).
