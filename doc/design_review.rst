@@ -88,12 +88,14 @@ The table lists every finding with its status in this release.
      - serious
      - The replica stack is six cell-size devices in series, and its rbl must
        reach the sense trip at least 1.5 times later than a column's rbl with
-       its read stack at -4 sigma. Both loads come from the column's
-       extraction (case 16).
-     - replica block bench on the extracted column, project row
-       replica_margin at every corner; the planted fault
-       tests/faults/short_replica_stack.patch, two devices shorted out of the
-       weak stack, fails replica_margin.
+       its read stack at -4 sigma. The replica is drawn (cases 29 and 34),
+       so both loads come from extractions.
+     - replica block bench on the extracted replica leaves and column,
+       project row replica_margin at every corner. The planted schematic
+       fault that shorted two devices out of the weak stack could no longer
+       reach a simulation once the replica was drawn; its drawn counterpart
+       tests/faults/replica_stack_open.patch, a via dropped from the weak
+       stack, fails LVS in signoff/alyra_array.toml.
    * - 11. Input setup and hold times are neither stated nor measured.
      - serious
      - Setup and hold of every input are stated in the datasheet and
