@@ -429,21 +429,19 @@ def test_main_without_signoff_fails(monkeypatch, capsys):
 
 PINS = {
     "sg13g2_dfrbp_1":  ("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"),
-    "sg13g2_sdfrbp_1": ("Q", "Q_N", "CLK", "D", "RESET_B", "SCD", "SCE", "VDD", "VSS"),
     "sg13g2_dfrbpq_1": ("Q", "CLK", "D", "RESET_B", "VDD", "VSS"),
-    "sg13g2_sdfrbpq_1": ("Q", "CLK", "D", "RESET_B", "SCD", "SCE", "VDD", "VSS"),
     "alyra_data_register": ("D", "LOAD", "CLK", "Q", "VDD", "VSS"),
     "sg13g2_buf_1":    ("X", "A", "VDD", "VSS"),
     "sg13g2_buf_2":    ("X", "A", "VDD", "VSS"),
     "sg13g2_buf_4":    ("X", "A", "VDD", "VSS"),
 }
-REGISTERS = ("sg13g2_dfrbp_1", "sg13g2_sdfrbp_1", "sg13g2_dfrbpq_1", "sg13g2_sdfrbpq_1", "alyra_data_register")
+REGISTERS = ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_1", "alyra_data_register")
 BLOCKS = {
     "alyra_control_proc": ("proc_clk", ["proc_en", "proc_we"] + [f"proc_addr{bit}" for bit in range(4)]
                            + [f"proc_din{bit}" for bit in range(12)]),
     "alyra_control_dp":   ("dp_clk", [f"dp_addr{bit}" for bit in range(4)]),
 }
-PROBES = {"proc_addr": "probe_buffered_data", "proc_en": "probe_buffered_data", "proc_din": "probe_scan_data",
+PROBES = {"proc_addr": "probe_buffered_data", "proc_en": "probe_buffered_data", "proc_din": "probe_write_data",
           "proc_we": "probe_write", "dp_addr": "probe_data"}
 
 
@@ -486,9 +484,6 @@ def test_every_input_has_the_loads_of_its_probe(block):
     for pin in inputs:
         probe = instances(probes, PROBES[re.sub(r"\d+$", "", pin)])
         assert loads(cells, pin) == loads(probe, "pin"), pin
-        for cell, pins in cells.values():
-            if cell in ("sg13g2_sdfrbp_1", "sg13g2_sdfrbpq_1") and pins["SCD"] == pin:
-                assert pins["D"] == pins["Q"], pin
         driven = [pins["X"] for cell, pins in cells.values() if cell.startswith("sg13g2_buf") and pins["A"] == pin]
         probe_driven = [pins["X"] for cell, pins in probe.values() if cell.startswith("sg13g2_buf") and pins["A"] == "pin"]
         assert [loads(cells, node)[:1] for node in driven] == [loads(probe, node)[:1] for node in probe_driven], pin

@@ -47,7 +47,7 @@ xregister q clock pin_d reset vdd 0 sg13g2_dfrbpq_1
 .ends
 
 * write data: a data register loading on every edge
-.subckt probe_scan_data clock pin q reset vdd vbench offset=0
+.subckt probe_write_data clock pin q reset vdd vbench offset=0
 vsource  source 0 pwl(0 0 {(e1 + offset - ramp)*1e-9} 0 {(e1 + offset + ramp)*1e-9} {vdd}
 + {(e1 + 2*period + offset - ramp)*1e-9} {vdd} {(e1 + 2*period + offset + ramp)*1e-9} 0
 + {(e1 + 3*period + offset - ramp)*1e-9} 0 {(e1 + 3*period + offset + ramp)*1e-9} {vdd}
@@ -93,8 +93,8 @@ vreset  reset  0 pwl(0 0 0.3n 0 0.4n {vdd})
 * one probe for the setup side and one for the hold side of each input class
 xproc_addr_setup proc_ck pin_proc_addr_setup q_proc_addr_setup                       reset vdd vbench probe_buffered_data offset={proc_addr_setup}
 xproc_addr_hold  proc_ck pin_proc_addr_hold  q_proc_addr_hold                        reset vdd vbench probe_buffered_data offset={proc_addr_hold}
-xproc_din_setup  proc_ck pin_proc_din_setup  q_proc_din_setup                        reset vdd vbench probe_scan_data offset={proc_din_setup}
-xproc_din_hold   proc_ck pin_proc_din_hold   q_proc_din_hold                         reset vdd vbench probe_scan_data offset={proc_din_hold}
+xproc_din_setup  proc_ck pin_proc_din_setup  q_proc_din_setup                        reset vdd vbench probe_write_data offset={proc_din_setup}
+xproc_din_hold   proc_ck pin_proc_din_hold   q_proc_din_hold                         reset vdd vbench probe_write_data offset={proc_din_hold}
 xproc_we_setup   proc_ck pin_proc_we_setup   q_proc_we_setup   scan_proc_we_setup    reset vdd vbench probe_write     offset={proc_we_setup}
 xproc_we_hold    proc_ck pin_proc_we_hold    q_proc_we_hold    scan_proc_we_hold     reset vdd vbench probe_write     offset={proc_we_hold}
 xdp_addr_setup   dp_ck   pin_dp_addr_setup   q_dp_addr_setup                         reset vdd vbench probe_data      offset={dp_addr_setup}
