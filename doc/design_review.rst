@@ -4,8 +4,9 @@ ALYRA design review
 Each finding below is a failing case, with the fix that the design carries
 and the bench, row or test that covers it. Cases 1 to 12 were found on the
 design before the first cut, 13 to 23 on the first cut and while the column
-was drawn, 24 to 28 in the last whole runs before release, and 29 to 36 on
-the second release and on the plan of the drawn array core.
+was drawn, 24 to 28 in the last whole runs before release, 29 to 36 on the
+second release and on the plan of the drawn array core, and 37 to 39 in the
+whole runs of the drawn core.
 
 1. Findings
 -----------
@@ -325,8 +326,35 @@ The table lists every finding with its status in this release.
        not built. The flat core costs no more per pattern cycle than the
        leaves' extractions, and a coupling threshold saved 1.3%, so none is
        applied. The clean-clone ``.ci/run`` of commit 1709f0a took 323
-       core-minutes against 200 (52 minutes on 8 cores); ci_budget stands in
-       signoff/pending with the moves tried.
+       core-minutes against 200 (52 minutes on 8 cores), and that of commit
+       3b010a5 363 (56 minutes); ci_budget stands in signoff/pending with the
+       moves tried.
      - user and system time of ``.ci/run`` on a clean clone and the 12-cycle
        pattern decks side by side, recorded in doc/datasheet.md section 9 and
        doc/design_notes.md section 14, items 5 and 9.
+   * - 37. With the drawn stacks and the wires, the processor word lines fall
+       later while the precharge tap stays, and precharge came back 23 ps
+       before them at ss.
+     - serious
+     - The tap's second delay cell is sg13g2_dlygate4sd3_1 in place of
+       sg13g2_dlygate4sd2_1 (doc/design_notes.md section 14, item 6).
+     - order bench, row precharge_after_wordline at tt, ss and ff (0.172 ns
+       at ss); the planted fault tests/faults/early_precharge.patch still
+       fails it.
+   * - 38. A write-data register has no reset, so a probe of the setup_hold
+       bench can start between levels and its first edge can't be judged
+       (seen at sf).
+     - minor
+     - The probes start each write-data register low through .ic; the
+       macro's registers are loaded before they are read, so the design
+       keeps no reset.
+     - setup_hold at every corner, rows input_hold_slack and
+       input_hold_fast.
+   * - 39. Bench time-outs fell under 2.4 times their longest runs as the
+       blocks grew, and two control_dp runs stopped at theirs.
+     - minor
+     - Every time-out is set again to at least 2.4 times the longest run of
+       a whole run with eight to ten runs at once (doc/design_notes.md
+       section 14, item 8).
+     - the bench times of doc/datasheet.md section 9 against the minutes of
+       signoff/alyra.toml.

@@ -55,7 +55,7 @@ The table below lists every row of the specification with its figure in this rel
 
 The drawn core alyra_array is 110.12 um by 116.58 um, 12,838 um² or 66.9 um² a bit (signoff's figures), DRC and LVS clean, and writes and reads distinct words in its first and last rows on both ports, with a same-row collision, on its own extraction at tt, ss and ff (signoff/alyra_array.toml, row array_function). The project adds rows of its own, all met at every corner of their benches: setup and hold of every input below a kit register's clock to pin, with the control wires in (worst hold at ff 0.076 ns at -40 C and 0.072 ns at 105 C, against 0.1 ns), 0 bit errors with every input launched by a kit register at ff and ss, the control order (decoder and order), a -4 sigma cell writing and reading within the processor windows (proc_timing), a replica at least 1.5 times slower than a -4 sigma read stack on the extracted rbl (replica, on the drawn replica leaves), the datapath control's recovery from every power-up state, with its rbl precharge off before the read word lines rise (control_dp), and a 0.36 mW power stretch beside the power row. The drawn column passes its own bench at tt, ss and ff (signoff/alyra_column.toml). The block benches were also run at eight crossings of the supply, temperature and process ranges on the earlier blocks, before the core was drawn (doc/crossings.md, outside CI).
 
-Six planted faults run in CI, each a patch applied to a copy: a slip in the bit cell's drawing (caught by the kit's DRC), a word-line driver stack's enable line drawn too low (DRC), a via dropped from the replica column's weak stack (LVS), the processor precharge turned back on from the window end instead of its later tap (precharge_after_wordline), the datapath precharge turned off from the first window tap instead of the pending read, which leaves the rbl precharge on as the read word lines rise and makes the replica's done late (dp_precharge_off_first on the control_dp bench), and a March element that counts up instead of down (bist_bench). signoff/pending holds the 3 ns access stretch and the whole-macro standby stretch with their best figures, the CI budget (323 core-minutes against 200, with the moves tried) and a tool row: the kit's KLayout deck does not check a wide line's space against a wide neighbour, so the project's rule script (alyra/rules.py, run by `make test`) stands in for it. The datasheet (doc/datasheet.md) gives the pins with setup and hold, the collisions, every row at each corner, the timing of each port, energy and leakage with the energy of every block and line, the model, the self-test controller, the layout and the run times.
+Six planted faults run in CI, each a patch applied to a copy: a slip in the bit cell's drawing (caught by the kit's DRC), a word-line driver stack's enable line drawn too low (DRC), a via dropped from the replica column's weak stack (LVS), the processor precharge turned back on from the window end instead of its later tap (precharge_after_wordline), the datapath precharge turned off from the first window tap instead of the pending read, which leaves the rbl precharge on as the read word lines rise and makes the replica's done late (dp_precharge_off_first on the control_dp bench), and a March element that counts up instead of down (bist_bench). signoff/pending holds the 3 ns access stretch and the whole-macro standby stretch with their best figures, the CI budget (363 core-minutes against 200 in the clean-clone run of commit 3b010a5, with the moves tried) and a tool row: the kit's KLayout deck does not check a wide line's space against a wide neighbour, so the project's rule script (alyra/rules.py, run by `make test`) stands in for it. The datasheet (doc/datasheet.md) gives the pins with setup and hold, the collisions, every row at each corner, the timing of each port, energy and leakage with the energy of every block and line, the model, the self-test controller, the layout and the run times.
 
 ## 3. Building and testing
 

@@ -110,7 +110,7 @@ Every block's shortest bench was also run at eight crossings of the specificatio
 
 ### 3.1 Figures at each corner
 
-The table below gives every row's figure at each corner of the same run, written by `python3 scripts/corner_table.py build/signoff/alyra/spec/values.csv`. A mean - 3 sigma row shows its worse end, and a row with two temperatures shows both. The netlists are those of the tables above. The bist_flow rows are the run's own; section 7 gives them on the final constraints.
+The table below gives every row's figure at each corner of the clean-clone run of the final tree, commit 3b010a5 (section 9), written by `python3 scripts/corner_table.py build/signoff/alyra/spec/values.csv`. A mean - 3 sigma row shows its worse end, and a row with two temperatures shows both. The netlists are those of the tables above. That run gave the same figure as the run of commit 1709f0a in every row but bist_hold_slack, 0.057 ns on the final constraints (section 7).
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -126,7 +126,7 @@ The table below gives every row's figure at each corner of the same run, written
 | bist_reset | at most 0 | 0 |  |  |  |  |
 | bist_route | at most 0 | 0 |  |  |  |  |
 | bist_setup_slack | at least 0 ns | 5.499 |  |  |  |  |
-| bist_hold_slack | at least 0 ns | 0.0563 |  |  |  |  |
+| bist_hold_slack | at least 0 ns | 0.0573 |  |  |  |  |
 | pattern_low_supply | at most 0 |  | 0 (0.96 V, 0 C) |  |  |  |
 | dp_access_fast | at most 3 ns |  | 4.049 (-40 C) / 3.903 (105 C) |  |  |  |
 | power_margin | at most 0.36 mW | 0.3335 |  |  |  |  |
@@ -307,34 +307,34 @@ The core is about 2.3 times the area of its twelve columns alone: the two driver
 
 ## 9. Bench run times
 
-The table below gives each bench's time in the `signoff run`s of `.ci/run` on a clean clone of commit 1709f0a, with nothing else on the machine but one 1.4-minute run of the model's record and a few unit tests, over all its corners and samples, from the times of each run folder's deck and log. Every run is one ngspice thread on its own core, so its wall time is its CPU time; signoff runs eight at once on eight cores. The model, model_power and bist_sim runs include their own stage decks, and bist_flow is the OpenROAD flow. The time-out of each bench (minutes in signoff/alyra.toml) is at least 2.4 times its longest run in an earlier whole run with eight to ten runs at once (doc/design_notes.md section 14, item 8).
+The table below gives each bench's time in the `signoff run`s of `.ci/run` on a clean clone of commit 3b010a5, the final tree but for its documents, with nothing else on the machine but one run of the unit tests, over all its corners and samples, from the times of each run folder's deck and log. Every run is one ngspice thread on its own core, so its wall time is its CPU time; signoff runs eight at once on eight cores. The model, model_power and bist_sim runs include their own stage decks, and bist_flow is the OpenROAD flow. The time-out of each bench (minutes in signoff/alyra.toml) is at least 2.4 times its longest run in an earlier whole run with eight to ten runs at once (doc/design_notes.md section 14, item 8).
 
 | Configuration | Bench | Runs | CPU minutes, all runs | Longest run, minutes |
 |---|---|---|---|---|
-| alyra | pattern | 6 | 167.6 | 30.0 |
-| alyra | model | 5 | 18.1 | 3.8 |
-| alyra | decoder | 3 | 13.2 | 4.7 |
-| alyra | access | 2 | 11.9 | 6.0 |
-| alyra | order | 3 | 11.9 | 4.4 |
-| alyra | setup_hold | 7 | 11.8 | 2.0 |
-| alyra | fault late_dp_precharge_off (control_dp) | 3 | 9.8 | 3.5 |
-| alyra | proc_timing | 5 | 9.7 | 2.3 |
-| alyra | control_dp | 3 | 9.6 | 3.3 |
-| alyra | fault early_precharge (order) | 3 | 9.6 | 3.3 |
-| alyra | kit_inputs | 2 | 9.3 | 4.8 |
-| alyra | power | 1 | 8.0 | 8.0 |
-| alyra_array | array | 3 | 7.4 | 2.6 |
-| alyra | model_power | 2 | 4.6 | 2.4 |
-| alyra | replica | 5 | 4.2 | 1.0 |
+| alyra | pattern | 6 | 191.8 | 34.4 |
+| alyra | model | 5 | 21.5 | 4.6 |
+| alyra | access | 2 | 15.1 | 7.7 |
+| alyra | decoder | 3 | 14.4 | 5.2 |
+| alyra | setup_hold | 7 | 13.4 | 2.2 |
+| alyra | order | 3 | 11.9 | 4.3 |
+| alyra | proc_timing | 5 | 11.6 | 2.9 |
+| alyra | control_dp | 3 | 11.1 | 3.7 |
+| alyra | kit_inputs | 2 | 10.2 | 5.2 |
+| alyra | power | 1 | 9.6 | 9.6 |
+| alyra | fault late_dp_precharge_off (control_dp) | 3 | 8.7 | 3.0 |
+| alyra | fault early_precharge (order) | 3 | 8.5 | 3.0 |
+| alyra_array | array | 3 | 6.9 | 2.4 |
+| alyra | model_power | 2 | 5.4 | 2.7 |
+| alyra | replica | 5 | 4.7 | 1.1 |
 | alyra | read_margin | 300 | 2.4 | under 0.1 |
-| alyra_column | column | 3 | 1.9 | 0.7 |
-| alyra | write_margin | 150 | 1.8 | under 0.1 |
-| alyra | bist_flow | 1 | 1.5 | 1.5 |
-| alyra | fault down_r0_w1_ascends (bist_sim) | 1 | 1.5 | 1.5 |
-| alyra | bist_sim | 1 | 1.2 | 1.2 |
-| alyra | standby | 1 | 1.1 | 1.1 |
+| alyra_column | column | 3 | 2.4 | 0.9 |
+| alyra | write_margin | 150 | 2.4 | under 0.1 |
+| alyra | bist_flow | 1 | 2.1 | 2.1 |
+| alyra | bist_sim | 1 | 1.5 | 1.5 |
+| alyra | fault down_r0_w1_ascends (bist_sim) | 1 | 1.4 | 1.4 |
+| alyra | standby | 1 | 1.0 | 1.0 |
 | alyra | leakage | 1 | 0.1 | under 0.1 |
 
-The whole `.ci/run` took 52 minutes on 8 cores and 323 core-minutes of user and system time (19,361 s, GNU time), over the project's budget of 200, so a 2-core machine would need an estimated 160 minutes, against the 120 minutes that CI allows; ci_budget stands in signoff/pending with the moves tried (doc/design_notes.md section 14, items 5 and 9). The run at commit c4aee92, before the core was drawn, took 175 core-minutes.
+The whole `.ci/run` took 56 minutes on 8 cores and 363 core-minutes of user and system time (21,809 s, GNU time), over the project's budget of 200, so a 2-core machine would need an estimated 182 minutes, against the 120 minutes that CI allows; ci_budget stands in signoff/pending with the moves tried (doc/design_notes.md section 14, items 5 and 9). The run of commit 1709f0a, whose figures sections 1 to 8 give, took 323 core-minutes and 52 minutes, and the run at commit c4aee92, before the core was drawn, 175 core-minutes.
 
-One pattern cycle at tt takes 24.6 s of one core in this run (the six pattern runs' 167.6 CPU-minutes over 68 cycles each), against about 16 s at commit c4aee92 on the extracted column with schematic stacks, replica and no control wires. The drawn core itself does not slow it: the pattern deck cut to its first 12 cycles took 352.9 CPU-seconds on the leaves' own extractions (commit b1ab889, before the core) and 351.7 on the core's flat extraction, run side by side, and 290.5 s on the core with three other runs on the machine. The run times of the same decks vary by up to a third from one run of `.ci/run` to the next on this machine, with how many runs share it (doc/design_notes.md section 4, item 13).
+One pattern cycle at tt takes 28.2 s of one core in this run (the six pattern runs' 191.8 CPU-minutes over 68 cycles each), against about 16 s at commit c4aee92 on the extracted column with schematic stacks, replica and no control wires. The drawn core itself does not slow it: the pattern deck cut to its first 12 cycles took 352.9 CPU-seconds on the leaves' own extractions (commit b1ab889, before the core) and 351.7 on the core's flat extraction, run side by side, and 290.5 s on the core with three other runs on the machine. The run times of the same decks vary by up to a third from one run of `.ci/run` to the next on this machine, with how many runs share it (doc/design_notes.md section 4, item 13).
