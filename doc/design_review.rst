@@ -5,8 +5,8 @@ Each finding below is a failing case, with the fix that the design carries
 and the bench, row or test that covers it. Cases 1 to 12 were found on the
 design before the first cut, 13 to 23 on the first cut and while the column
 was drawn, 24 to 28 in the last whole runs before release, 29 to 36 on the
-second release and on the plan of the drawn array core, and 37 to 39 in the
-whole runs of the drawn core.
+second release and on the plan of the drawn array core, 37 to 39 in the
+whole runs of the drawn core, and 40 in the model's documents.
 
 1. Findings
 -----------
@@ -358,3 +358,9 @@ The table lists every finding with its status in this release.
        section 14, item 8).
      - the bench times of doc/datasheet.md section 9 against the minutes of
        signoff/alyra.toml.
+   * - 40. The model's placeholder defaults miss model_agreement at tt (2.10
+       against 2.385 ns), unstated in the datasheet.
+     - minor
+     - Datasheet section 6 says so and how the measured parameters are
+       passed (doc/design_notes.md section 8, item 5).
+     - model bench, every corner.

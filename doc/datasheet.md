@@ -238,7 +238,7 @@ Each port's access is the sum of its stages, each a parameter measured on its ow
 - datapath: clock and register (dp_clk to the replica register's output), predecoder and driver (to the replica word line at half supply), replica read (to done), capture and output (to each dp_dout pin);
 - processor: clock and register, predecoder and driver (to the selected word line), word line window, sense (word line rise to the sense latch), and output (to each proc_dout pin).
 
-The table gives the parameters that the model bench measured at each corner in the `signoff run` of section 9, the model's datapath access, and the access of the whole-macro reference transient (benches/model/reference.sp: both control blocks and the flat extraction of the drawn core) on the same cycles. The model bench compares every dp_dout change of the reference's last reads with the model's, and dp_access_error_pct is the largest difference.
+The timing, energy and leakage defaults in model/alyra.sv are hand-chosen placeholders, not measured, and miss model_agreement at tt: their datapath access sums to 2.10 ns against the reference's 2.385 ns. The model is run with the measured parameters of the table below and of section 5 for the corner, passed as the model bench passes them: the macro ALYRA_PARAMS in an alyra_params.svh, instantiated as ``alyra #(`ALYRA_PARAMS)``. The table gives the parameters that the model bench measured at each corner in the `signoff run` of section 9, the model's datapath access, and the access of the whole-macro reference transient (benches/model/reference.sp: both control blocks and the flat extraction of the drawn core) on the same cycles. The model bench compares every dp_dout change of the reference's last reads with the model's, and dp_access_error_pct is the largest difference.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|

@@ -71,6 +71,7 @@ The 3 ns stretch is missed, and every attempt below kept the replica stack and i
 2. The standby deck stopped with 'timestep too small' in a bench input buffer at 0.55 ns, during the supply ramp. It now includes the pattern's ramp breakpoints (benches/lib/ramp_breakpoints.sp), as do the other stage decks. trtol 4 on the reference stopped it the same way, so every deck keeps the default.
 3. The stage decks and the reference run with a 200 ps step ceiling, which was checked once against finer runs. The datapath chain of stages read 1.8% long at tt and 0.9% at ss against a 5 ps step, every stage within 60 ps, and the reference read 1.1% long against the access bench's 20 ps.
 4. The model testbench's strict reader rejected the line that a plain `$finish` prints, and `before` is a keyword of SystemVerilog in Icarus 13. The testbench ends with `$finish(0)`, and any unexpected line from the model, a `$warning` among them, fails the bench.
+5. The timing, energy and leakage defaults of model/alyra.sv are hand-chosen placeholders. Their datapath access sums to 0.40 + 0.55 + 0.85 + 0.30 = 2.10 ns against the whole-macro reference's 2.385 ns at tt (datasheet section 6, from the run of its section 9), 12% early and outside model_agreement, and their standby current (150 nA) and energies are not the measured ones (37.6 nA at tt). The datasheet described the model as composing the measured stages but did not say that the defaults are placeholders, so a user who instantiated the file as it stands got a model outside the row. Datasheet section 6 now says so and how the measured parameters are passed; the model, its parameters and the benches are unchanged.
 
 ## 9. Self-test controller and its flow
 
