@@ -327,7 +327,8 @@ The table lists every finding with its status in this release.
        leaves' extractions, and a coupling threshold saved 1.3%, so none is
        applied. The clean-clone ``.ci/run`` of commit 1709f0a took 323
        core-minutes against 200 (52 minutes on 8 cores), and that of commit
-       3b010a5 363 (56 minutes); ci_budget stands in signoff/pending with the
+       3b010a5 363 (56 minutes), and that of commit b381374, with the same
+       decks, 216 (35 minutes); ci_budget stands in signoff/pending with the
        moves tried.
      - user and system time of ``.ci/run`` on a clean clone and the 12-cycle
        pattern decks side by side, recorded in doc/datasheet.md section 9 and

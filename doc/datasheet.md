@@ -337,4 +337,6 @@ The table below gives each bench's time in the `signoff run`s of `.ci/run` on a 
 
 The whole `.ci/run` took 56 minutes on 8 cores and 363 core-minutes of user and system time (21,809 s, GNU time), over the project's budget of 200, so a 2-core machine would need an estimated 182 minutes, against the 120 minutes that CI allows; ci_budget stands in signoff/pending with the moves tried (doc/design_notes.md section 14, items 5 and 9). The run of commit 1709f0a, whose figures sections 1 to 8 give, took 323 core-minutes and 52 minutes, and the run at commit c4aee92, before the core was drawn, 175 core-minutes.
 
-One pattern cycle at tt takes 28.2 s of one core in this run (the six pattern runs' 191.8 CPU-minutes over 68 cycles each), against about 16 s at commit c4aee92 on the extracted column with schematic stacks, replica and no control wires. The drawn core itself does not slow it: the pattern deck cut to its first 12 cycles took 352.9 CPU-seconds on the leaves' own extractions (commit b1ab889, before the core) and 351.7 on the core's flat extraction, run side by side, and 290.5 s on the core with three other runs on the machine. The run times of the same decks vary by up to a third from one run of `.ci/run` to the next on this machine, with how many runs share it (doc/design_notes.md section 4, item 13).
+One pattern cycle at tt takes 28.2 s of one core in this run (the six pattern runs' 191.8 CPU-minutes over 68 cycles each), against about 16 s at commit c4aee92 on the extracted column with schematic stacks, replica and no control wires. The drawn core itself does not slow it: the pattern deck cut to its first 12 cycles took 352.9 CPU-seconds on the leaves' own extractions (commit b1ab889, before the core) and 351.7 on the core's flat extraction, run side by side, and 290.5 s on the core with three other runs on the machine. The run times of the same decks vary from one run of `.ci/run` to the next on this machine (doc/design_notes.md section 4, item 13, and section 14, item 12), the pattern's by a factor of 1.7 between the two runs below.
+
+The clean-clone `.ci/run` of commit b381374, whose decks are those of commit 3b010a5 and which differs from the final tree only in its documents, exited 0 with SIGNOFF PASS on all three configurations and the model bench's figures of section 6. It took 35 minutes on 8 cores and 216 core-minutes of user and system time (12,939 s, GNU time), with nothing else on the machine: over the budget of 200, and an estimated 108 minutes on a 2-core machine. Its six pattern runs took 112.3 CPU-minutes, from the times of their decks and logs, or 16.5 s a cycle against the 28.2 s of the run of commit 3b010a5.

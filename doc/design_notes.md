@@ -124,6 +124,7 @@ With the fourth cut and the shorter stack wiring of section 12 the stretch is me
 6. In the first whole run with the core, precharge_after_wordline failed at ss with -0.023 ns against its 0.01 ns (order bench), where the release run had 0.053 ns: the drawn decoder stacks' extraction and the estimated wires made the processor word lines fall later, while the precharge tap, set from the replica register by two delay cells, did not move. The tap's second cell is now sg13g2_dlygate4sd3_1 in place of sg13g2_dlygate4sd2_1, and the row gives 0.172 ns at ss (`signoff sim signoff/alyra.toml order --corner ss`). Precharge still has more than half of the 10 ns cycle.
 7. In the same run the setup_hold bench stopped at sf: proc_we failed its setup at the safe end of the bracket. The probe's write-data register, which has no reset, sat at 0.57 V after the operating point, between levels, so its first edge could not be judged. The probes now start each write-data register low through .ic, and sf gives 0.308 ns of setup and 0.110 ns of hold on proc_we (`signoff sim signoff/alyra.toml setup_hold --corner sf`).
 8. The clean-clone `.ci/run` of commit c1b44cc, run on six cores while three 12-cycle pattern decks and a second `.ci/run` on two cores shared the machine, stopped two of the three control_dp runs at their 5-minute wall-clock time-out. The kit tristate start drivers had taken its longest run from 1.1 to 4.1 minutes in the run before, and several benches' time-outs had fallen under 2.4 times their longest run. The time-outs of pattern, access, power, control_dp, proc_timing, kit_inputs and model are now 2.4 times the longest run of that earlier whole run, which had eight to ten runs at once on eight cores, rounded up.
-9. The clean-clone `.ci/run` of commit 1709f0a passed every configuration and took 323 core-minutes (19,361 s of user and system time) and 52 minutes on 8 cores, over the budget of 200; ci_budget stands in signoff/pending. The pattern's six runs took 167.6 of them at 24.6 CPU-seconds a cycle, against about 16 at commit c4aee92, and every other bench ran about 1.5 times as long as then. Item 5 shows that the flat core costs no more per cycle than the leaves' extractions, so the growth came with the drawn stacks and replica, the control wires, the input buffers and the new data registers, which were not split further. The coupling threshold of item 5 (1.3%) was not kept. The same 12-cycle deck took 290.5 CPU-seconds with three other runs on the machine against 351.7 with eleven, so the CPU time depends on how many runs share the machine, and a 2-core machine, which runs two at once, would likely need fewer core-minutes than this run; no 2-core run was completed.
+9. The clean-clone `.ci/run` of commit 1709f0a passed every configuration and took 323 core-minutes (19,361 s of user and system time) and 52 minutes on 8 cores, over the budget of 200; ci_budget stands in signoff/pending. The pattern's six runs took 167.6 of them at 24.6 CPU-seconds a cycle, against about 16 at commit c4aee92, and every other bench ran about 1.5 times as long as then. Item 5 shows that the flat core costs no more per cycle than the leaves' extractions, so the growth was put down to the drawn stacks and replica, the control wires, the input buffers and the new data registers, which were not split further; item 12 shows that most of it did not come with the design. The coupling threshold of item 5 (1.3%) was not kept. The same 12-cycle deck took 290.5 CPU-seconds with three other runs on the machine against 351.7 with eleven, so the CPU time depends on how many runs share the machine, and a 2-core machine, which runs two at once, would likely need fewer core-minutes than this run; no 2-core run was completed.
 10. scripts/plot_access.py still read rwl5 and rwl6 by their names in the periphery, which the whole-array benches no longer save, and stopped when the datasheet's access figure was redrawn from the access run of item 9. It now reads them inside the core (xdut.xcore).
 11. The clean-clone `.ci/run` of commit 3b010a5, the final tree but for its documents, passed every configuration and took 363 core-minutes (21,809 s) and 56 minutes on 8 cores, with the pattern at 28.2 CPU-seconds a cycle; it gave the same figure in every row as the run of item 9 but bist_hold_slack (0.057 ns, on the final constraints). The 12% between the two runs of the same decks is within the spread of item 13 of section 4.
+12. The clean-clone `.ci/run` of commit b381374, whose decks are those of commit 3b010a5 (it changed only documents), passed every configuration in 216 core-minutes (12,939 s) and 35 minutes on 8 cores, with nothing else on the machine. Its pattern ran at 16.5 CPU-seconds a cycle against 28.2 in the run of item 11, on the same decks and eight runs at once in both, so most of the growth that item 9 put down to the drawn stacks, replica, wires and registers did not come with the design; what made the runs of items 9 and 11 slower was not measured. The run is still 8% over the budget of 200, so ci_budget stays pending.
